@@ -1,0 +1,51 @@
+# shimmer-tank: self-calibrating 4.9 GHz class-C LC VCO on IHP SG13G2.
+# `make test` is the test command that CI runs; `make demo` runs the whole circuit at typical.
+# Every target runs from the project's root; build/ holds everything generated.
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CONFIG     := signoff/vco.toml
+CORNER     ?= tt_1p20V_27C
+RTL        := rtl/vco_cal.sv
+COSIM      := sim/vco_cal_cosim.sv
+
+.PHONY: all build logic-image logic-test signoff demo search bench lock clean help
+
+help:
+	@echo "make build       build what the benches need (the logic's Icarus image)"
+	@echo "make logic-test  the calibration logic's cocotb bench on Icarus"
+	@echo "make signoff     signoff run $(CONFIG), whole (every corner; minutes)"
+	@echo "make test        build, logic bench, then the sign-off run (the CI test command)"
+	@echo "make demo        the whole circuit with its logic at typical (signoff sim, top)"
+	@echo "make bench B=core [CORNER=...]  one bench at one corner while designing"
+	@echo "make search      one full binary search on transistors at typical, recorded in runs/"
+
+all: build
+
+build: logic-image
+
+# The logic's Icarus image, loaded by the top deck's d_cosim instance.
+logic-image: build/vco_cal.vvp
+build/vco_cal.vvp: $(RTL) $(COSIM)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(RTL) $(COSIM)
+
+logic-test:
+	$(MAKE) -C tests/logic
+
+lock:
+	signoff lock
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: build logic-test signoff
+
+demo: build
+	signoff sim $(CONFIG) top --corner tt_1p20V_27C
+
+bench: build
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+clean:
+	rm -rf build
