@@ -9,7 +9,7 @@ CORNER     ?= tt_1p20V_27C
 RTL        := rtl/vco_cal.sv
 COSIM      := sim/vco_cal_cosim.sv
 
-.PHONY: all build logic-image logic-test signoff demo search bench lock clean help
+.PHONY: all build search iref-open logic-image logic-test signoff demo search bench lock clean help
 
 help:
 	@echo "make build       build what the benches need (the logic's Icarus image)"
@@ -28,7 +28,7 @@ build: logic-image
 logic-image: build/vco_cal.vvp
 build/vco_cal.vvp: $(RTL) $(COSIM)
 	@mkdir -p build
-	iverilog -g2012 -o $@ $(RTL) $(COSIM)
+	iverilog -g2012 -Wall -s vco_cal_cosim -o $@ $(RTL) $(COSIM)
 
 logic-test:
 	$(MAKE) -C tests/logic
@@ -46,6 +46,18 @@ demo: build
 
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# One full search at typical, EN to DONE (hours of CPU), recorded in runs/.
+SEARCH_OUT := build/search
+search: build
+	signoff sim $(CONFIG) search --corner tt_1p20V_27C --samples 0 --out $(SEARCH_OUT) ; \
+	$(PYTHON) scripts/search_record.py $(SEARCH_OUT)/spec/search/tt_1p20V_27C/run.log \
+	  "make search (signoff sim $(CONFIG) search --corner tt_1p20V_27C)" \
+	  > runs/search_tt_1p20V_27C.txt; cat runs/search_tt_1p20V_27C.txt
+
+# The whole IP with IREF open at typical: DONE must stay low (DR-6); about an hour of CPU.
+iref-open: build
+	signoff sim $(CONFIG) top_iref_open --corner tt_1p20V_27C --samples 0 --out build/iref_open
 
 clean:
 	rm -rf build

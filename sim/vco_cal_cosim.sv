@@ -20,4 +20,16 @@ module vco_cal_cosim (
       .done    (dout[4]),
       .count   (dout[12:5])
   );
+
+  // Simulation log for recorded runs (make search): one line a completed counting window (the
+  // state machine's DECIDE state, REFCLK = din[0]), and one when DONE rises. Not synthesised.
+  logic [2:0] state_q = 3'd0;
+  always @(posedge din[0]) begin
+    if (u_cal.state == 3'd4 && state_q != 3'd4)
+      $display("vco_cal: t = %0.1f ns  window at band %b  count %0d", $realtime, dout[3:0],
+               dout[12:5]);
+    state_q <= u_cal.state;
+  end
+  always @(posedge dout[4])
+    $display("vco_cal: t = %0.1f ns  DONE  band %b  count %0d", $realtime, dout[3:0], dout[12:5]);
 endmodule

@@ -7,10 +7,12 @@
 *        BAND3 BAND2 BAND1 BAND0 DONE CNT7 CNT6 CNT5 CNT4 CNT3 CNT2 CNT1 CNT0
 *
 * Logic to analog: every logic output leaves through a kit standard cell, so no XSPICE bridge
-* drives an analog node: the bridge drives only a buffer's input. The band switches get their
-* own sg13g2_buf_2 (the bank's switch gates are the largest logic load, ~60 fF) and the BAND pins
-* their own sg13g2_buf_1, so a load on a pin never slows the bank. DIV16 is loaded by the
-* sg13g2_buf_1 that stands for the logic's clock input, and the bridge reads that buffer's output.
+* drives an analog node: the bridge drives only a cell's input. The bridge inverts (out_low is
+* VDD) and each output cell is an inverter, the logic's last gate: an sg13g2_inv_2 for each band
+* switch (the bank's switch gates and pull resistors are the largest logic load), and an
+* sg13g2_inv_1 for each pin (BAND, DONE, CNT), so a load on a pin never slows the bank.
+* DIV16 is loaded by the sg13g2_buf_1 that stands for the logic's clock input, and the bridge
+* reads that buffer's output.
 * Analog to logic: adc_bridge reads at mid-rail with 10 ps delay (the default 1 ns would shift
 * the counting window against DIV16 and REFCLK alike, but it is not what the gates do).
 .subckt vco_ip VDD VSS EN VB0 VB1 OVR BIN3 BIN2 BIN1 BIN0 REFCLK IREF VTUNE LOP LON
@@ -31,21 +33,21 @@ Abr_in [DIV16B BIN3 BIN2 BIN1 BIN0 OVR EN REFCLK] [d_div d_b3 d_b2 d_b1 d_b0 d_o
 Acal [d_div d_b3 d_b2 d_b1 d_b0 d_ovr d_en d_ref]
 + [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_band3 d_band2 d_band1 d_band0] m_vco_cal
 
-* digital -> standard-cell inputs only, 50 ps edges (a logic output's own edge)
+* digital -> standard-cell inputs only, inverted, 50 ps edges (a logic gate's own edge)
 Abr_out [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_band3 d_band2 d_band1 d_band0]
-+ [c7i c6i c5i c4i c3i c2i c1i c0i donei b3i b2i b1i b0i] m_ip_dac
-.model m_ip_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ [c7_n c6_n c5_n c4_n c3_n c2_n c1_n c0_n done_n b3_n b2_n b1_n b0_n] m_ip_dac
+.model m_ip_dac dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1f
 + t_rise=50p t_fall=50p
 
-* band drivers into the bank, and the band pins
-Xbb3 B3 b3i VDD VSS sg13g2_buf_2
-Xbb2 B2 b2i VDD VSS sg13g2_buf_2
-Xbb1 B1 b1i VDD VSS sg13g2_buf_2
-Xbb0 B0 b0i VDD VSS sg13g2_buf_2
-Xpb3 BAND3 b3i VDD VSS sg13g2_buf_1
-Xpb2 BAND2 b2i VDD VSS sg13g2_buf_1
-Xpb1 BAND1 b1i VDD VSS sg13g2_buf_1
-Xpb0 BAND0 b0i VDD VSS sg13g2_buf_1
+* band drivers into the bank (code bit high: switch on), and the band pins
+Xbb3 B3 b3_n VDD VSS sg13g2_inv_2
+Xbb2 B2 b2_n VDD VSS sg13g2_inv_2
+Xbb1 B1 b1_n VDD VSS sg13g2_inv_2
+Xbb0 B0 b0_n VDD VSS sg13g2_inv_2
+Xpb3 BAND3 b3_n VDD VSS sg13g2_inv_1
+Xpb2 BAND2 b2_n VDD VSS sg13g2_inv_1
+Xpb1 BAND1 b1_n VDD VSS sg13g2_inv_1
+Xpb0 BAND0 b0_n VDD VSS sg13g2_inv_1
 * ~200 um from the logic to the bank's switches
 XCWb3 B3 VSS cparasitic c=30f
 XCWb2 B2 VSS cparasitic c=30f
@@ -53,13 +55,13 @@ XCWb1 B1 VSS cparasitic c=30f
 XCWb0 B0 VSS cparasitic c=30f
 
 * DONE and the count test port
-Xpdn DONE donei VDD VSS sg13g2_buf_1
-Xpc7 CNT7 c7i VDD VSS sg13g2_buf_1
-Xpc6 CNT6 c6i VDD VSS sg13g2_buf_1
-Xpc5 CNT5 c5i VDD VSS sg13g2_buf_1
-Xpc4 CNT4 c4i VDD VSS sg13g2_buf_1
-Xpc3 CNT3 c3i VDD VSS sg13g2_buf_1
-Xpc2 CNT2 c2i VDD VSS sg13g2_buf_1
-Xpc1 CNT1 c1i VDD VSS sg13g2_buf_1
-Xpc0 CNT0 c0i VDD VSS sg13g2_buf_1
+Xpdn DONE done_n VDD VSS sg13g2_inv_1
+Xpc7 CNT7 c7_n VDD VSS sg13g2_inv_1
+Xpc6 CNT6 c6_n VDD VSS sg13g2_inv_1
+Xpc5 CNT5 c5_n VDD VSS sg13g2_inv_1
+Xpc4 CNT4 c4_n VDD VSS sg13g2_inv_1
+Xpc3 CNT3 c3_n VDD VSS sg13g2_inv_1
+Xpc2 CNT2 c2_n VDD VSS sg13g2_inv_1
+Xpc1 CNT1 c1_n VDD VSS sg13g2_inv_1
+Xpc0 CNT0 c0_n VDD VSS sg13g2_inv_1
 .ends vco_ip

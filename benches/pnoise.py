@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""pnoise: a Leeson estimate of the VCO's phase noise at 1 MHz offset, from tank loss and .noise.
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so this is an
+estimate, and it says so in what it prints. At the corner that signoff sets (SIGNOFF_* and its
+header and netlist):
+
+1. A transient of vco_tank at code 1000, VTUNE 0.6 V, VB 00 (the core bench's stimulus) gives
+   the oscillation frequency f0 and the differential amplitude V0 (peak).
+2. The coil alone, in an AC run at f0, gives its loss: Z = Rs + jX, Q = X/Rs and the parallel
+   loss resistance Rp = |Z|^2/Rs, at the corner's temperature.
+3. A .noise run of vco_tank at its operating point (EN high, no oscillation), with a 1 A AC
+   current source across TP-TN as the input, gives the input-referred noise current S_i
+   (A^2/Hz) across the tank at f0: the coil, the pair, the tail, the bias, the varactor, the
+   bank switches, all at their DC operating point. In class C the pair conducts only near the
+   swing's peaks, so this over-counts the pair's share; flicker upconversion is not modelled.
+4. Leeson (the 1/f^2 region): L(df) = 10 log10( S_i Rp^2 / V0^2 * (f0 / (2 Q df))^2 ).
+
+Prints l1m_dbc_hz (the estimate), and its parts: f0_ghz, v0_vpk, coil_q, rp_ohm, si_pa2_hz,
+noise_factor (S_i / (4kT/Rp)). Exits non-zero when any simulation or measurement fails.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+K_B = 1.380649e-23
+ROOT = os.getcwd()
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"pnoise: {name} is not set (run through signoff)")
+    return value
+
+
+def spiceinit(folder):
+    """ngspice's start-up file for the kit's compiled device models, one thread."""
+    osdi = os.path.join(env("PDK_ROOT") if os.environ.get("PDK_ROOT") else "/opt/pdk",
+                        "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {os.path.join(osdi, name)}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run(folder, name, deck):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    proc = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as f:
+        f.write(log)
+    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        raise SystemExit(f"pnoise: ngspice failed on {name}.sp (see {name}.log)")
+    return log
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"pnoise: {name} not found once in the log")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise SystemExit(f"pnoise: {name} is not a number")
+    return value
+
+
+def leeson_dbc_hz(si, rp, v0, f0, q, df):
+    """L(df) in dBc/Hz for a noise current density si (A^2/Hz) across a tank of parallel loss
+    rp and quality q, oscillating at f0 with differential peak amplitude v0."""
+    return 10 * math.log10(si * rp ** 2 / v0 ** 2 * (f0 / (2 * q * df)) ** 2)
+
+
+def main():
+    folder = env("SIGNOFF_DIR")
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    temp = float(env("SIGNOFF_TEMP"))
+    spiceinit(folder)
+    common = (f".include {header}\n.include {netlist}\n"
+              ".include spice/vco_tank.spice\n.param ten=2n en0=EN0 tedge=100p tk=10n code=8\n"
+              "VDD vdd 0 {vdd}\nVvb0 vb0 0 0\nVvb1 vb1 0 0\nIiref iref 0 300u\n"
+              ".include benches/vco_tank_stimulus.inc\n")
+    # 1. f0 and V0 from a transient (fixed TMAX, as every frequency bench)
+    log = run(folder, "osc", "pnoise osc\n" + common.replace("EN0", "0") + """
+.save v(tp) v(tn)
+.tran 0.7p 48n 0 0.7p
+.control
+run
+let vd = v(tp) - v(tn)
+let t1 = -1
+let t2 = -1
+let vmx = -1
+meas tran t1 when vd=0 rise=1 td=25n
+meas tran t2 when vd=0 rise=101 td=25n
+meas tran vmx max vd from=25n to=48n
+let bad = (t1 lt 0) + (t2 lt 0) + (vmx lt 0)
+if bad eq 0
+  let f0 = 100/(t2 - t1)
+  echo "f0 = $&f0"
+  echo "v0 = $&vmx"
+end
+.endc
+.end
+""")
+    f0, v0 = figure(log, "f0"), figure(log, "v0")
+    # 2. the coil's loss at f0; 3. the input-referred noise current across the tank at f0
+    # EN high at the operating point; the kick's PWL is zero there and has no AC part
+    log = run(folder, "noise", "pnoise noise\n" + common.replace("EN0", "1") + f"""
+Xcl ca cb 0 coil
+Icl cb ca dc 0 ac 1
+Iin tn tp dc 0 ac 1
+.control
+ac lin 1 {f0:.6e} {f0:.6e}
+let zr = real(v(ca) - v(cb))
+let zi = imag(v(ca) - v(cb))
+echo "zr = $&zr"
+echo "zi = $&zi"
+noise v(tp,tn) Iin lin 1 {f0:.6e} {f0:.6e}
+setplot noise1
+let si = inoise_spectrum^2
+echo "si = $&si"
+.endc
+.end
+""")
+    zr, zi, si = figure(log, "zr"), figure(log, "zi"), figure(log, "si")
+    if zr <= 0 or zi <= 0 or si <= 0:
+        raise SystemExit("pnoise: coil impedance or noise not positive")
+    q = zi / zr
+    rp = (zr ** 2 + zi ** 2) / zr
+    kt4 = 4 * K_B * (temp + 273.15) / rp
+    l1m = leeson_dbc_hz(si, rp, v0, f0, q, 1e6)
+    print("note: Leeson estimate from tank loss and .noise at the DC operating point, not a "
+          "periodic noise analysis")
+    print(f"f0_ghz = {f0 / 1e9:.5f}")
+    print(f"v0_vpk = {v0:.4f}")
+    print(f"coil_q = {q:.3f}")
+    print(f"rp_ohm = {rp:.2f}")
+    print(f"si_pa2_hz = {si * 1e24:.4g}")
+    print(f"noise_factor = {si / kt4:.3f}")
+    print(f"l1m_dbc_hz = {l1m:.2f}")
+
+
+if __name__ == "__main__":
+    main()
