@@ -2,8 +2,11 @@ pushing: vco_tank frequency against its supply, codes 0000 and 1111 - supply pus
 * Two supplies 60 mV apart inside 1.14-1.26 V (DR-7): vlo = min(max(vdd - 30 mV, 1.14), 1.20),
 * vhi = vlo + 60 mV (1.17/1.23 V at 1.20 V, 1.14/1.20 V at 1.14 V, 1.20/1.26 V at 1.26 V).
 * One run a code (alterparam, 0000 then 1111): the supply sits at vlo, then steps to vhi in 1 ns at tstep and
-* the bias and tank settle for 22 ns. Each frequency is taken from 200 cycles of TP-TN (zero
-* crossings, rise to rise): at vlo from 35 ns, at vhi from tstep + 23 ns.
+* the bias and tank settle for 39 ns. Each frequency is taken from 200 cycles of TP-TN (zero
+* crossings, rise to rise): at vlo from 60 ns, at vhi from tstep + 40 ns. The frequency settles
+* ~50 ns after EN: in a 300 ns run at code 0000 (tt), the 200-cycle window from 20 ns read
+* 5312.3 MHz and the six windows after it 5306.7 MHz within 0.02 MHz; a null pair that started
+* at 35 ns read -11.8 MHz/V.
 * At code 0000 a null pair: two consecutive 200-cycle windows at vlo (the same supply twice);
 * null_mhz_per_v = (f2 - f1) / 60 mV shows the simulator's own spread, which must stay far
 * below the pushing it measures (DR-7).
@@ -11,7 +14,7 @@ pushing: vco_tank frequency against its supply, codes 0000 and 1111 - supply pus
 * One method and one fixed TMAX for every frequency bench (DR-8): trapezoidal, 0.7 ps.
 .include spice/vco_tank.spice
 
-.param ten=2n en0=0 tedge=100p tk=10n code=0 tstep=120n
+.param ten=2n en0=0 tedge=100p tk=10n code=0 tstep=150n
 .param vlo={min(max(vdd-0.03, 1.14), 1.20)} vhi={vlo+0.06}
 
 VDD vdd 0 PWL(0 {vlo} {tstep} {vlo} {tstep+1n} {vhi})
@@ -24,7 +27,7 @@ Iiref iref 0 300u
 .include benches/vco_tank_stimulus.inc
 
 .save v(tp) v(tn)
-.tran 0.7p 190n 0 0.7p
+.tran 0.7p 235n 0 0.7p
 
 .control
 * code 0000 first (plot tran1), then code 1111 (plot tran2); each measure starts from a
@@ -36,11 +39,11 @@ let ta2 = -1
 let ta3 = -1
 let tb1 = -1
 let tb2 = -1
-meas tran ta1 when vd=0 rise=1 td=35n
-meas tran ta2 when vd=0 rise=201 td=35n
-meas tran ta3 when vd=0 rise=401 td=35n
-meas tran tb1 when vd=0 rise=1 td=143n
-meas tran tb2 when vd=0 rise=201 td=143n
+meas tran ta1 when vd=0 rise=1 td=60n
+meas tran ta2 when vd=0 rise=201 td=60n
+meas tran ta3 when vd=0 rise=401 td=60n
+meas tran tb1 when vd=0 rise=1 td=190n
+meas tran tb2 when vd=0 rise=201 td=190n
 alterparam code = 15
 reset
 run
@@ -49,10 +52,10 @@ let tc1 = -1
 let tc2 = -1
 let td1 = -1
 let td2 = -1
-meas tran tc1 when vd=0 rise=1 td=35n
-meas tran tc2 when vd=0 rise=201 td=35n
-meas tran td1 when vd=0 rise=1 td=143n
-meas tran td2 when vd=0 rise=201 td=143n
+meas tran tc1 when vd=0 rise=1 td=60n
+meas tran tc2 when vd=0 rise=201 td=60n
+meas tran td1 when vd=0 rise=1 td=190n
+meas tran td2 when vd=0 rise=201 td=190n
 let bad = (tran1.ta1 lt 0) + (tran1.ta2 lt 0) + (tran1.ta3 lt 0) + (tran1.tb1 lt 0)
 let bad = bad + (tran1.tb2 lt 0) + (tc1 lt 0) + (tc2 lt 0) + (td1 lt 0) + (td2 lt 0)
 if bad gt 0
