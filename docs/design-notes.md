@@ -23,15 +23,30 @@ units' width (they were ten separate unit instances). Figures measured before th
    sigma(V_T) with 1/sqrt(W L m), so the replica-to-core ratio draws the same mismatch, with 27
    fewer transistors to simulate (the combined device also shares its inner diffusions, which lowered the
    tank capacitance: 4.898 -> 4.923 GHz at tt, code 1000); (c) the logic's output cells are
-   inverters (the bridge inverts) instead of buffers. The same 20 ns now take 62 s: ~45 min for a
-   `top` run, still three times the 15 min budget (DR-10, open).
+   inverters (the bridge inverts) instead of buffers. The same 20 ns now take 62 s; a whole `top`
+   run at tt took 57 CPU-minutes (with seven other runs on the machine), nearly four times the
+   15 min budget (DR-10, open).
 2. **`<` and `>` in the `top` deck's control section were output redirections** (both block
    designers found the same in their decks). Fix: `lt` and `gt`.
 3. **A full search does not fit in one working session.** It is ~4.9 us of simulated time: at
    ~3 s of CPU a simulated ns, about four hours on one core. `make search` logs each counting
    window as it completes (the simulation wrapper prints it), so a run stopped early still
    records how far it went; see runs/.
-4. **Core-current rows judged only at the highest gate bias** (second review of the plan, case 2).
+4. **The whole IP's operating point failed at ss_1p14V_m40C** ("Transient op failed": gmin and
+   source stepping both failed), as the prescaler's own bench had found: with the clock static,
+   the TSPC stages' dynamic nodes leave the operating point ill-defined. Fix: the whole-IP decks
+   (`top`, `search`, `top_iref_open`) start their transient from zero node voltages (uic), with
+   EN low, so every bias and the tank start from rest.
+5. **The pushing bench's null pair read -11.8 MHz/V**, above the 5 MHz/V that DR-7 asks. Cause:
+   the frequency was still settling in the first window (from 35 ns): a 300 ns run at code 0000
+   (tt) read 5312.3 MHz over 20-58 ns and 5306.7 MHz (within 0.02 MHz) in each of the six
+   200-cycle windows after it. Fix: every window starts 60 ns or later (40 ns after the supply
+   step): null pair -0.61 MHz/V, pushing -10.8 MHz/V (tt). The same settling means the `core`
+   bench's f_ghz (25-48 ns) reads about 0.1% high against the settled frequency; the model's
+   block runs (third part) must measure later.
+6. **Whole-IP runs at three corners were stopped at 30 minutes** by the bench's own time-out
+   (`minutes = 30`), with nothing measured. Fix: 150 minutes for `top`.
+7. **Core-current rows judged only at the highest gate bias** (second review of the plan, case 2).
    `core` ran VB 00 alone, so a corner or mismatch sample low at VB 11 would have passed. Fix: the
    `core` bench steps VB to 11 after its VB 00 window and prints, as icore_ma, the one of the two
    averages that is farther from 3.0 mA, in its mismatch samples too.

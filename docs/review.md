@@ -12,17 +12,17 @@ README's results table gives.
 | # | finding (short) | fix in the design | shown by | latest result |
 |---|---|---|---|---|
 | DR-1 | a replica on the DC gate bias copies only the DC state | MR1/MR2 gates on the pair's AC-coupled gates, CT/10 replica tail cap, REP decoupled (`spice/vco_core.spice`) | `core` vtail_gap_mv (core minus replica common source) at every corner; `vbias` at every corner | gap -2.1 mV (tt), +9.1 (ss_1p14V_85C), -44 (ss_1p14V_m40C), -35 (ff_1p26V_m40C), at VB 00; the core current stays 2.84-3.00 mA (`signoff sim signoff/vco.toml core --corner ...`, schematic). `vbias` at every corner: CI's sign-off run |
-| DR-2 | `top` cannot know the model's code | until the model exists, `top` presets the band code with OVR, and cal_count and cal_freq_model stay pending | `top` at every corner | preset 1000: the `core` bench reads 4.923 GHz there at tt, and the full search on transistors (`make search`, runs/) had not finished when the preset was chosen; see runs/search_tt_1p20V_27C.txt. The model-fed `top` is the third part |
+| DR-2 | `top` cannot know the model's code | until the model exists, `top` presets the band code with OVR, and cal_count and cal_freq_model stay pending | `top` at every corner | preset 1000: the `core` bench reads 4.923 GHz there at tt; the full search on transistors (`make search`) counted 197 at 1000 in its first window, and had not finished when this table was written (runs/search_tt_1p20V_27C.txt). `top` at tt, preset 1000: done 1, f_LO 4.9204 GHz, count 197. The model-fed `top` is the third part |
 | DR-3 | the SAR error is one-sided (up to 85 MHz) | count c+1 too and keep the nearer code; the final count at that code (`rtl/vco_cal.sv`) | cocotb bench `tests/logic`: 4.90 GHz 3 MHz above and below a code, three DIV16 phases each, and the 4.92 GHz case | 19 passed, 0 failed (`make logic-test`); the residual (a wrong code by one count near the midpoint) is analysed in docs/design-notes.md |
 | DR-4 | the 1 mV seed dies before the core has gain | a 1 mV differential kick (50 uA in 10 ps) after EN rises, never an initial condition or trnoise | `startup` with the kick moved by +-5 ns | settle_ns 25 / 22.5 / 21 ns for a kick at 5 / 10 / 15 ns (tt, VB 00 and 11, schematic; development copies of `benches/startup.sp` with tk changed): it moves by 2.5 ns, not nothing, because a kick before the bias is up decays first; start-up grows from the kick, and every case is far inside 60 ns |
-| DR-5 | the IREF step also steps the gate bias | judge the 1 ns-averaged core current against its settled change; the ladder on its own filtered mirror leg; VB 00 and 11 | `iref_step` overshoot_pct | 0 % at tt (`signoff sim signoff/vco.toml iref_step --corner tt_1p20V_27C`, schematic); every corner: CI |
+| DR-5 | the IREF step also steps the gate bias | judge the 1 ns-averaged core current against its settled change; the ladder on its own filtered mirror leg; VB 00 and 11 | `iref_step` overshoot_pct | 0 % (tt), 0.50 % (ss_1p14V_85C), 0.44 % (ss_1p14V_m40C), 1.21 % (ff_1p26V_m40C) (`signoff sim signoff/vco.toml iref_step --corner ...`, schematic) |
 | DR-6 | no oscillation still raises DONE | DONE only after the final window's edges are acknowledged and, without OVR, a count within 196 +- 4; a bounded time-out | cocotb cases with no DIV16 edges and with DIV16 lost mid-search; `top` with IREF open (`make iref-open`) | cocotb: passed; IREF open: see the line below the table |
-| DR-7 | pushing below the simulator's own error | two in-range supplies 60 mV apart, one fixed TMAX, 200 cycles a window, a null pair | `pushing` mhz_per_v and null_mhz_per_v | tt: -19.2 MHz/V (code 1111), -5.4 (0000); null pair -11.8 MHz/V, above the 5 MHz/V that DR-7 asks: see the line below the table |
+| DR-7 | pushing below the simulator's own error | two in-range supplies 60 mV apart, one fixed TMAX, 200 cycles a window, a null pair | `pushing` mhz_per_v and null_mhz_per_v | tt: -10.8 MHz/V (code 1111), +7.0 (0000); null pair -0.61 MHz/V (`signoff sim signoff/vco.toml pushing --corner tt_1p20V_27C`, schematic). A first version, measuring from 35 ns while the frequency still settled, read a null pair of -11.8 MHz/V (docs/design-notes.md, Integration 5) |
 | DR-8 | integration error as large as the model's budget | one method (trapezoidal) and one fixed TMAX (0.7 ps, T/290 at 4.9 GHz) in every frequency bench | `core` at half TMAX (0.35 ps) | 4.9227 vs 4.9229 GHz at tt: about 40 ppm, at the 5-digit resolution of the printed crossing times (a development copy of `benches/core.sp` with TMAX 0.35 ps) |
 | DR-9 | swing blocked by current and headroom at ss_1p14V_85C | L = 2.0 nH; ladder stacked on a diode-connected lv NMOS so VBIAS tracks V_th | `core` swing_vpk at every corner | 1.028 V at ss_1p14V_85C (budget 0.9, limit 0.8); 1.47 (tt), 1.64 (ss_1p14V_m40C), 1.90 (ff_1p26V_m40C) |
 | DR-10 | CI time does not add up | short benches at `vco_tank` level, faults on short benches | CPU time of each bench (below) and CI's wall time | `top` misses its 15-minute budget (about 45 minutes); see below |
-| DR-11 | the worst gate-bias headroom was never run | ss_1p14V_m40C takes res bcs (locked corner) | `vbias` and `startup` at ss_1p14V_m40C | startup at ss_1p14V_m40C was run while designing (first cut: settle 27.5 ns, bias 29 ns); both at that corner: CI's sign-off run |
-| DR-12 | the prescaler is exercised only at the final code | `top` prints count_vs_lo; a `prescaler` bench at 4.4 and 5.6 GHz at every corner, as the project's own row prescaler_divides | `prescaler` divides_ok; `top` count_vs_lo | divides_ok = 1 at all four corners (block design runs); a divider with no clock free-runs at 12.6-13.7 GHz input-referred, far from a plausible count |
+| DR-11 | the worst gate-bias headroom was never run | ss_1p14V_m40C takes res bcs (locked corner) | `vbias` and `startup` at ss_1p14V_m40C | at ss_1p14V_m40C: startup settle 24.5 ns, bias 26 ns; vbias change 0.83 % (2.838-2.862 mA) (`signoff sim signoff/vco.toml vbias startup --corner ss_1p14V_m40C`, schematic) |
+| DR-12 | the prescaler is exercised only at the final code | `top` prints count_vs_lo; a `prescaler` bench at 4.4 and 5.6 GHz at every corner, as the project's own row prescaler_divides | `prescaler` divides_ok; `top` count_vs_lo | divides_ok = 1 at all four corners (`signoff sim signoff/vco.toml prescaler --corner ...`, schematic); a divider with no clock free-runs at 12.6-13.7 GHz input-referred, far from a plausible count; `top` at tt: count 197 against f_LO x 40 ns = 196.8, count_vs_lo 0.19 |
 
 ## Second review of the plan
 
@@ -35,11 +35,11 @@ README's results table gives.
 
 | bench | CPU | budget | run |
 |---|---|---|---|
-| core | ~1.5 min (20 ns profile: 30 s) | 1.5 min | `signoff sim signoff/vco.toml core --corner tt_1p20V_27C` |
+| core | ~2 min (20 ns profile: 30 s; 80 ns a run) | 1.5 min | `signoff sim signoff/vco.toml core --corner tt_1p20V_27C`: over budget since it runs VB 11 too (R2-2) |
 | vbias | 43 s | 1.5 min | same form |
 | startup | 62 s | 1.5 min | same form |
 | iref_step | 59 s | 1.5 min | same form |
-| pushing | 648 s | 1.5 min | same form: over budget (two codes, 190 ns each at the fixed step) |
+| pushing | 870 s | 1.5 min | same form: over budget (two codes, 235 ns each at the fixed step) |
 | pnoise | 80 s | 1.5 min | same form |
 | prescaler | ~2.1 min | - | block design runs |
-| top | about 45 min (20 ns profile: 62 s) | 15 min | `signoff sim` of `top`: over budget |
+| top | 57 min (20 ns profile: 62 s) | 15 min | `signoff sim` of `top` at tt, with seven other runs on the machine: over budget |
