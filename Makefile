@@ -9,13 +9,14 @@ CORNER     ?= tt_1p20V_27C
 RTL        := rtl/vco_cal.sv
 COSIM      := sim/vco_cal_cosim.sv
 
-.PHONY: all build search iref-open logic-image logic-test signoff demo search bench lock clean help
+.PHONY: all build search iref-open script-test logic-image logic-test signoff demo search bench lock clean help
 
 help:
 	@echo "make build       build what the benches need (the logic's Icarus image)"
 	@echo "make logic-test  the calibration logic's cocotb bench on Icarus"
+	@echo "make script-test short tests of the Leeson estimate and the search record"
 	@echo "make signoff     signoff run $(CONFIG), whole (every corner; minutes)"
-	@echo "make test        build, logic bench, then the sign-off run (the CI test command)"
+	@echo "make test        build, logic bench, script tests, then the sign-off run (the CI test command)"
 	@echo "make demo        the whole circuit with its logic at typical (signoff sim, top)"
 	@echo "make bench B=core [CORNER=...]  one bench at one corner while designing"
 	@echo "make search      one full binary search on transistors at typical, recorded in runs/"
@@ -33,13 +34,17 @@ build/vco_cal.vvp: $(RTL) $(COSIM)
 logic-test:
 	$(MAKE) -C tests/logic
 
+# Short tests of the project's own measurement and record code (known answers, garbled input).
+script-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
 lock:
 	signoff lock
 
 signoff: build
 	signoff run $(CONFIG)
 
-test: build logic-test signoff
+test: build logic-test script-test signoff
 
 demo: build
 	signoff sim $(CONFIG) top --corner tt_1p20V_27C

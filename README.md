@@ -56,7 +56,38 @@ Files: one block a file under `spice/` (`vco_core`, `vco_bias`, `varactor`, `lo_
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below is from the schematic (SPICE subcircuits with the kit's models; no layout is
+drawn yet), simulated in ngspice with `signoff sim signoff/vco.toml BENCH --corner CORNER`, one
+bench at a time, while designing (the runs are listed in `docs/review.md`). The sign-off run of
+record is CI's `signoff run signoff/vco.toml` (SIGNOFF_VERDICT_PLACEHOLDER). Corners: tt = tt_1p20V_27C,
+ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C.
+
+| row (limit) | tt | ss85 | ss-40 | ff | status |
+|---|---|---|---|---|---|
+| whole IP on transistors with its logic: DONE (`top`, preset 1000) | 1 | 1 | 1 | 1 | met (function_tt, function) |
+| LO frequency at 0.6 V, preset 1000 (4.80-5.00 GHz) | 4.920 | 4.723 | 4.742 | 5.147 | met at tt only: the preset is the typical code; the per-corner code comes with the model (pending) |
+| count against f_LO x 40 ns (`top` count_vs_lo) | 0.19 (count 197) | 0.07 (189) | 0.31 (190) | 0.13 (206) | within one count |
+| power (at most 18 mW, tt) | 8.82 | 7.84 | 7.93 | 9.68 | met |
+| core current, VB 00 and 11, the one farther from 3.0 (2.55-3.45 mA) | 2.984 | 2.931 | 2.842 | 2.960 | met |
+| core current, 20 fixed-seed mismatch samples at tt (2.55-3.45 mA) | 2.915-3.077 | | | | met |
+| core current change across VB 00-11 (at most 8 %) | 0.46 | 0.57 | 0.83 | 1.39 | met |
+| differential swing, peak (at least 0.8 V at ss85) | 1.47 | 1.03 | 1.64 | 1.90 | met |
+| amplitude settled after EN (at most 100 ns at ss-40) | 22.5 | 35.5 | 24.5 | 17.0 | met |
+| bias settled after EN (at most 100 ns) | 22.75 | 37.25 | 26.0 | 17.25 | met |
+| replica-loop overshoot after a +10 % IREF step (at most 20 %) | 0 | 0.50 | 0.44 | 1.21 | met |
+| supply pushing, worst of codes 0000 and 1111 (within +-60 MHz/V) | -10.8 | -45.1 | -19.6 | -7.9 | met |
+| phase noise at 1 MHz, Leeson estimate from tank loss and .noise (stretch: -108 dBc/Hz) | -118.3 | -115.0 | -121.1 | -120.9 | estimate, met |
+| prescaler divides by 16 at 4.4 and 5.6 GHz (project's own row) | 1 | 1 | 1 | 1 | met |
+| calibrated frequency from the model's search; the model's count | - | - | - | - | pending: the model is the third part |
+| model agreement; logic bench around the model, reset test, flow slack and routing | - | - | - | - | pending |
+
+Also measured (tt unless named): LO amplitude 0.53 V peak differential at the external divider
+(0.49-0.54 V over the corners); band 5.307 GHz at code 0000 to 4.649 GHz at 1111 (tt), 5.105 to
+4.455 (ss85), 5.128 to 4.472 (ss-40), 5.539 to 4.870 GHz (ff) at 0.6 V (`pushing`, at its lower
+supply: 1.17, 1.14, 1.14 and 1.20 V); the whole IP with IREF
+open keeps DONE low (`make iref-open`). Open against the plan's budgets, inside the limits: `top`
+takes ~57 CPU-minutes a corner (budget 15), pushing reaches -45 MHz/V at ss85 (budget 30), and at
+ff 4.90 GHz lies less than one band step from the lowest code (budget: two to spare).
 
 ## Setting up and running
 
@@ -67,11 +98,12 @@ everything that failed is listed in `signoff/pending`). On a fresh machine of th
 
 ```
 bash .ci/run      # installs what the tests use (Python packages into build/venv), builds, runs make test
-make demo         # the whole IP with its logic at typical: prints done, f_lo_ghz, count, power_mw
+make demo         # the whole IP with its logic at typical (about an hour of CPU): prints done, f_lo_ghz, count, power_mw
 ```
 
 `make test` is the test command (what `.ci/run` calls): it builds the logic's Icarus image, runs the
-cocotb bench of the logic, then `signoff run signoff/vco.toml` over every corner and the mismatch
+cocotb bench of the logic and the short tests of the project's own measurement code
+(`tests/test_scripts.py`: the Leeson estimate and the search record), then `signoff run signoff/vco.toml` over every corner and the mismatch
 samples (about an hour on 8 cores: the whole-IP bench alone takes ~45 CPU-minutes a corner).
 Other targets: `make bench B=core CORNER=ss_1p14V_85C` (one bench at one corner while designing),
 `make logic-test`, `make search` (one full search on transistors at typical, recorded in `runs/`;

@@ -16,8 +16,8 @@ README's results table gives.
 | DR-3 | the SAR error is one-sided (up to 85 MHz) | count c+1 too and keep the nearer code; the final count at that code (`rtl/vco_cal.sv`) | cocotb bench `tests/logic`: 4.90 GHz 3 MHz above and below a code, three DIV16 phases each, and the 4.92 GHz case | 19 passed, 0 failed (`make logic-test`); the residual (a wrong code by one count near the midpoint) is analysed in docs/design-notes.md |
 | DR-4 | the 1 mV seed dies before the core has gain | a 1 mV differential kick (50 uA in 10 ps) after EN rises, never an initial condition or trnoise | `startup` with the kick moved by +-5 ns | settle_ns 25 / 22.5 / 21 ns for a kick at 5 / 10 / 15 ns (tt, VB 00 and 11, schematic; development copies of `benches/startup.sp` with tk changed): it moves by 2.5 ns, not nothing, because a kick before the bias is up decays first; start-up grows from the kick, and every case is far inside 60 ns |
 | DR-5 | the IREF step also steps the gate bias | judge the 1 ns-averaged core current against its settled change; the ladder on its own filtered mirror leg; VB 00 and 11 | `iref_step` overshoot_pct | 0 % (tt), 0.50 % (ss_1p14V_85C), 0.44 % (ss_1p14V_m40C), 1.21 % (ff_1p26V_m40C) (`signoff sim signoff/vco.toml iref_step --corner ...`, schematic) |
-| DR-6 | no oscillation still raises DONE | DONE only after the final window's edges are acknowledged and, without OVR, a count within 196 +- 4; a bounded time-out | cocotb cases with no DIV16 edges and with DIV16 lost mid-search; `top` with IREF open (`make iref-open`) | cocotb: passed; IREF open: see the line below the table |
-| DR-7 | pushing below the simulator's own error | two in-range supplies 60 mV apart, one fixed TMAX, 200 cycles a window, a null pair | `pushing` mhz_per_v and null_mhz_per_v | tt: -10.8 MHz/V (code 1111), +7.0 (0000); null pair -0.61 MHz/V (`signoff sim signoff/vco.toml pushing --corner tt_1p20V_27C`, schematic). A first version, measuring from 35 ns while the frequency still settled, read a null pair of -11.8 MHz/V (docs/design-notes.md, Integration 5) |
+| DR-6 | no oscillation still raises DONE | DONE only after the final window's edges are acknowledged and, without OVR, a count within 196 +- 4; a bounded time-out | cocotb cases with no DIV16 edges and with DIV16 lost mid-search; `top` with IREF open (`make iref-open`) | cocotb: passed (`make logic-test`, 19 passed, 0 failed); IREF open at tt (`make iref-open`, schematic, 1.6 us): done 0, LOP 1.8 mV peak-to-peak (no oscillation), 59 uA from VDD |
+| DR-7 | pushing below the simulator's own error | two in-range supplies 60 mV apart, one fixed TMAX, 200 cycles a window, a null pair | `pushing` mhz_per_v and null_mhz_per_v | tt: -10.8 MHz/V (code 1111), +7.0 (0000); null pair -0.61 MHz/V (`signoff sim signoff/vco.toml pushing --corner tt_1p20V_27C`, schematic). Other corners: -45.1 (ss_1p14V_85C, over the 30 MHz/V budget, inside the 60 MHz/V limit), -19.6 (ss_1p14V_m40C), -7.9 MHz/V (ff_1p26V_m40C); null pairs -0.87, -0.42, -0.20 MHz/V. A first version, measuring from 35 ns while the frequency still settled, read a null pair of -11.8 MHz/V (docs/design-notes.md, Integration 5) |
 | DR-8 | integration error as large as the model's budget | one method (trapezoidal) and one fixed TMAX (0.7 ps, T/290 at 4.9 GHz) in every frequency bench | `core` at half TMAX (0.35 ps) | 4.9227 vs 4.9229 GHz at tt: about 40 ppm, at the 5-digit resolution of the printed crossing times (a development copy of `benches/core.sp` with TMAX 0.35 ps) |
 | DR-9 | swing blocked by current and headroom at ss_1p14V_85C | L = 2.0 nH; ladder stacked on a diode-connected lv NMOS so VBIAS tracks V_th | `core` swing_vpk at every corner | 1.028 V at ss_1p14V_85C (budget 0.9, limit 0.8); 1.47 (tt), 1.64 (ss_1p14V_m40C), 1.90 (ff_1p26V_m40C) |
 | DR-10 | CI time does not add up | short benches at `vco_tank` level, faults on short benches | CPU time of each bench (below) and CI's wall time | `top` misses its 15-minute budget (about 45 minutes); see below |
