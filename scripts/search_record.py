@@ -38,8 +38,8 @@ def parse(text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: search_record.py RUN_LOG COMMAND_TEXT")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: search_record.py RUN_LOG COMMAND_TEXT [CPU_S_WHEN_STOPPED]")
     with open(argv[1], encoding="utf-8", errors="replace") as f:
         text = f.read()
     windows, done, figures, cpu = parse(text)
@@ -59,8 +59,13 @@ def main(argv):
     for k in ("done", "band", "count", "f_lo_ghz", "power_mw"):
         if k in figures:
             out.append(f"{k} = {figures[k]:g}")
-    out.append(f"CPU time: {cpu:.0f} s" if cpu is not None else
-               "CPU time: not printed by ngspice (the run did not reach its end).")
+    if cpu is not None:
+        out.append(f"CPU time: {cpu:.0f} s")
+    elif len(argv) == 4:
+        out.append(f"CPU time: not printed by ngspice (the run did not reach its end); the process "
+                   f"had used {float(argv[3]):.0f} s of CPU when the record was written.")
+    else:
+        out.append("CPU time: not printed by ngspice (the run did not reach its end).")
     print("\n".join(out))
 
 

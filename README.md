@@ -59,7 +59,9 @@ Files: one block a file under `spice/` (`vco_core`, `vco_bias`, `varactor`, `lo_
 Every figure below is from the schematic (SPICE subcircuits with the kit's models; no layout is
 drawn yet), simulated in ngspice with `signoff sim signoff/vco.toml BENCH --corner CORNER`, one
 bench at a time, while designing (the runs are listed in `docs/review.md`). The sign-off run of
-record is CI's `signoff run signoff/vco.toml` (SIGNOFF_VERDICT_PLACEHOLDER). Corners: tt = tt_1p20V_27C,
+record is `signoff run signoff/vco.toml` through `.ci/run` on a clean clone of commit cff8618:
+**SIGNOFF OPEN** (every failing row is in `signoff/pending`); each of its row figures equals the
+figure below from the design runs, to the printed digit. Corners: tt = tt_1p20V_27C,
 ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C.
 
 | row (limit) | tt | ss85 | ss-40 | ff | status |

@@ -4,8 +4,8 @@ The design review of the plan found twelve faults (DR-1 ... DR-12); a second rev
 found two more cases (R2-1, R2-2). Each row names the test or run that shows its fix and that run's
 latest result. "Schematic" means simulated from the SPICE subcircuits with the kit's models, no
 layout (none is drawn yet). Runs named `signoff sim ...` were made while designing, one bench at
-one corner; the sign-off run of record is CI's `signoff run signoff/vco.toml`, whose figures the
-README's results table gives.
+one corner; the sign-off run of record is `signoff run signoff/vco.toml` through `.ci/run` on a
+clean clone of commit cff8618 (SIGNOFF OPEN), whose row figures equal the design runs' figures.
 
 ## Design review of the plan
 
@@ -20,7 +20,7 @@ README's results table gives.
 | DR-7 | pushing below the simulator's own error | two in-range supplies 60 mV apart, one fixed TMAX, 200 cycles a window, a null pair | `pushing` mhz_per_v and null_mhz_per_v | tt: -10.8 MHz/V (code 1111), +7.0 (0000); null pair -0.61 MHz/V (`signoff sim signoff/vco.toml pushing --corner tt_1p20V_27C`, schematic). Other corners: -45.1 (ss_1p14V_85C, over the 30 MHz/V budget, inside the 60 MHz/V limit), -19.6 (ss_1p14V_m40C), -7.9 MHz/V (ff_1p26V_m40C); null pairs -0.87, -0.42, -0.20 MHz/V. A first version, measuring from 35 ns while the frequency still settled, read a null pair of -11.8 MHz/V (docs/design-notes.md, Integration 5) |
 | DR-8 | integration error as large as the model's budget | one method (trapezoidal) and one fixed TMAX (0.7 ps, T/290 at 4.9 GHz) in every frequency bench | `core` at half TMAX (0.35 ps) | 4.9227 vs 4.9229 GHz at tt: about 40 ppm, at the 5-digit resolution of the printed crossing times (a development copy of `benches/core.sp` with TMAX 0.35 ps) |
 | DR-9 | swing blocked by current and headroom at ss_1p14V_85C | L = 2.0 nH; ladder stacked on a diode-connected lv NMOS so VBIAS tracks V_th | `core` swing_vpk at every corner | 1.028 V at ss_1p14V_85C (budget 0.9, limit 0.8); 1.47 (tt), 1.64 (ss_1p14V_m40C), 1.90 (ff_1p26V_m40C) |
-| DR-10 | CI time does not add up | short benches at `vco_tank` level, faults on short benches | CPU time of each bench (below) and CI's wall time | `top` misses its 15-minute budget (about 45 minutes); see below |
+| DR-10 | CI time does not add up | short benches at `vco_tank` level, faults on short benches | CPU time of each bench (below) and CI's wall time | `.ci/run` on a clean clone of commit cff8618 (8 cores, one more long simulation beside it): 65 min wall, 404 CPU-min, against an aim of 30 min and a budget of 260 CPU-min: open. `top` (about an hour a corner, budget 15 min) sets the wall time; pushing (14.5 CPU-min a corner) and the 20 mismatch samples of `core` most of the rest |
 | DR-11 | the worst gate-bias headroom was never run | ss_1p14V_m40C takes res bcs (locked corner) | `vbias` and `startup` at ss_1p14V_m40C | at ss_1p14V_m40C: startup settle 24.5 ns, bias 26 ns; vbias change 0.83 % (2.838-2.862 mA) (`signoff sim signoff/vco.toml vbias startup --corner ss_1p14V_m40C`, schematic) |
 | DR-12 | the prescaler is exercised only at the final code | `top` prints count_vs_lo; a `prescaler` bench at 4.4 and 5.6 GHz at every corner, as the project's own row prescaler_divides | `prescaler` divides_ok; `top` count_vs_lo | divides_ok = 1 at all four corners (`signoff sim signoff/vco.toml prescaler --corner ...`, schematic); a divider with no clock free-runs at 12.6-13.7 GHz input-referred, far from a plausible count; `top` at tt: count 197 against f_LO x 40 ns = 196.8, count_vs_lo 0.19 |
 
