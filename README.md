@@ -106,7 +106,7 @@ make demo         # the whole IP with its logic at typical (about an hour of CPU
 `make test` is the test command (what `.ci/run` calls): it builds the logic's Icarus image, runs the
 cocotb bench of the logic and the short tests of the project's own measurement code
 (`tests/test_scripts.py`: the Leeson estimate and the search record), then `signoff run signoff/vco.toml` over every corner and the mismatch
-samples (about an hour on 8 cores: the whole-IP bench alone takes ~45 CPU-minutes a corner).
+samples (65 minutes on 8 cores: the whole-IP bench alone takes about an hour of CPU a corner).
 Other targets: `make bench B=core CORNER=ss_1p14V_85C` (one bench at one corner while designing),
 `make logic-test`, `make search` (one full search on transistors at typical, recorded in `runs/`;
 hours of CPU), `make iref-open` (the whole IP with IREF open: DONE must stay low).
