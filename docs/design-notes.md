@@ -16,9 +16,11 @@ units' width (they were ten separate unit instances). Figures measured before th
    fixed 0.4 ps, 236 PSP transistors) took 137 s: about 4 us per transistor and Newton
    iteration, 2.8 iterations a step, so the 1 us run needs ~1.9 h. Cause: PSP devices are costly,
    and the step is fixed by the frequency accuracy that the model's budget needs (DR-8). Fixes:
-   (a) the trapezoidal method at a fixed 0.7 ps: on a 4.99 GHz test LC oscillator, 390 cycles
-   after settling, trapezoidal at 0.8 ps and 0.4 ps differ by 64 ppm (gear at 0.4 ps and 0.2 ps
-   by 44 ppm), so trapezoidal meets the 100 ppm budget at twice gear's step; (b) the pair and the
+   (a) the trapezoidal method at a fixed 0.7 ps: on a 4.99 GHz test LC oscillator (a scratch deck
+   with two kit NMOS and ideal tank elements, not kept in the project), 390 cycles after settling,
+   trapezoidal at 0.8 ps and 0.4 ps differed by 64 ppm (gear at 0.4 ps and 0.2 ps by 44 ppm), so
+   trapezoidal meets the 100 ppm budget at twice gear's step; the project's own check of this is
+   the half-step run of the `core` bench (docs/review.md, DR-8); (b) the pair and the
    core tail as one device each of ten units' width and fingers: the kit's mismatch model scales
    sigma(V_T) with 1/sqrt(W L m), so the replica-to-core ratio draws the same mismatch, with 27
    fewer transistors to simulate (the combined device also shares its inner diffusions, which lowered the
@@ -136,6 +138,9 @@ samples on every free core).
    group, uses `<` in its checks too.)
 
 ### Open, not met, not run
+
+(Written before integration. Every item not run below has since been run at all four corners;
+the current figures are in docs/review.md and the README's results table.)
 
 - Swing at ss_1p14V_85C is 0.892 V: above the 0.8 V limit, 8 mV under the 0.9 V budget. The pair
   is headroom-limited (drain 0.33-0.5 V at the peak while its gate is high); a smaller gate
