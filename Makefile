@@ -4,12 +4,14 @@
 
 SHELL      := /bin/bash
 PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/vco.toml
 CORNER     ?= tt_1p20V_27C
 RTL        := rtl/vco_cal.sv
 COSIM      := sim/vco_cal_cosim.sv
 
-.PHONY: all build search iref-open script-test logic-image logic-test signoff demo search bench lock clean help
+.PHONY: all build layout layout-png rules search iref-open script-test logic-image logic-test signoff demo search bench lock clean help
 
 help:
 	@echo "make build       build what the benches need (the logic's Icarus image)"
@@ -23,7 +25,24 @@ help:
 
 all: build
 
-build: logic-image
+build: logic-image layout
+
+# The drawn core: GDS from the kit's PCells, Magic's extraction, parallel fingers merged.
+LAYOUT_DIR := build/layout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: $(LAYOUT_DIR)/vco_core_merged.spice layout-png
+$(LAYOUT_DIR)/vco_core.gds: layout/vco_core.py spice/vco_core.spice
+	@mkdir -p $(LAYOUT_DIR)
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/vco_core.py $@
+$(LAYOUT_DIR)/vco_core_merged.spice: $(LAYOUT_DIR)/vco_core.gds layout/merge_extracted.py
+	signoff extract layout/extract.toml vco_core
+	$(PYTHON) layout/merge_extracted.py build/extracted/vco_core.spice $@
+layout-png: $(LAYOUT_DIR)/vco_core.gds
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/plot.py $< $(LAYOUT_DIR)/vco_core.png
+
+# The kit's latch-up and wide-metal rules, measured by the project's own script on the drawn core.
+rules: $(LAYOUT_DIR)/vco_core.gds
+	$(PYTHON) layout/rules.py $<
 
 # The logic's Icarus image, loaded by the top deck's d_cosim instance.
 logic-image: build/vco_cal.vvp
@@ -41,10 +60,12 @@ script-test:
 lock:
 	signoff lock
 
+# Every configuration in signoff/, one after another; any that fails fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: build logic-test script-test signoff
+test: build logic-test script-test rules signoff
 
 demo: build
 	signoff sim $(CONFIG) top --corner tt_1p20V_27C
@@ -52,12 +73,15 @@ demo: build
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-# One full search at typical, EN to DONE (hours of CPU), recorded in runs/.
+# One full search at typical, EN to DONE (about an hour of CPU), recorded in runs/.
 SEARCH_OUT := build/search
+# ngspice prints no CPU time here, so /usr/bin/time takes it (user + system, in seconds).
 search: build
-	signoff sim $(CONFIG) search --corner tt_1p20V_27C --samples 0 --out $(SEARCH_OUT) ; \
+	/usr/bin/time -f '%U %S' -o $(SEARCH_OUT).cpu \
+	  signoff sim $(CONFIG) search --corner tt_1p20V_27C --samples 0 --out $(SEARCH_OUT) ; \
 	$(PYTHON) scripts/search_record.py $(SEARCH_OUT)/spec/search/tt_1p20V_27C/run.log \
 	  "make search (signoff sim $(CONFIG) search --corner tt_1p20V_27C)" \
+	  $$(awk 'END {print $$1 + $$2}' $(SEARCH_OUT).cpu) \
 	  > runs/search_tt_1p20V_27C.txt; cat runs/search_tt_1p20V_27C.txt
 
 # The whole IP with IREF open at typical: DONE must stay low (DR-6); about an hour of CPU.

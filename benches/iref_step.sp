@@ -1,21 +1,23 @@
 iref_step: vco_tank oscillating, +10% step of IREF with a 1 ns edge - replica-loop stability
-* IREF steps 300 -> 330 uA from 45 to 46 ns, at VB 00 and VB 11 (two runs by alterparam).
+* IREF steps 300 -> 330 uA from 35 to 36 ns, at VB 00 and VB 11 (two runs by alterparam).
 * overshoot_pct: peak of the 1 ns-averaged core current after the step (sampled every 0.1 ns over
-* 46-80 ns) above the settled band, as a share of the settled change (average 80-95 ns minus
-* average 32-45 ns); 0 when the response does not overshoot. Worse of the two.
+* 36-70 ns) above the settled band, as a share of the settled change (average 70-85 ns minus
+* average 22-35 ns); 0 when the response does not overshoot. Worse of the two.
 * The settled band: a 1 ns window holds ~4.9 oscillation cycles, so the 1 ns average of the
 * pulsed core current ripples by about +-2% (+-65 uA) even when settled, which is +-20% of the
 * 10% step. The peak is therefore judged against the highest 1 ns average of the settled window
-* (81-95 ns, same sampling), not against its mean: what exceeds that band is the loop's own
+* (71-85 ns, same sampling), not against its mean: what exceeds that band is the loop's own
 * overshoot (notes, failure 5).
 * The ladder moves with IREF too (DR-5): the settled change is about +10% by design.
-* Every input through a real source: CMOS pins 50 ohm / 100 ps edges, EN rises at 2 ns; IREF
+* Start: an operating point with EN high and the kick at 0.5 ns, so the core has settled well
+* before the step at every corner (from EN low, ss_1p14V_85C at VB 11 took ~45 ns).
+* Every input through a real source: CMOS pins 50 ohm / 100 ps edges; IREF
 * sunk by the bench; VTUNE 0.6 V through 1 kohm + 10 pF; code 1000. LOP/LON load: an external
 * cml_div2 and a second one standing for the prescaler's first stage, both fed NB from vco_tank.
 * Core current = the coil's current (the only DC path into the pair's drains, see vco_tank).
 * No frequency is measured here, so the step is the simulator's own, capped at 5 ps (the
 * envelope's peak error at 5 ps is < 0.3%); vectors are put on a 5 ps grid by linearize.
-.param ten=2n en0=0 tedge=100p tk=10n vbsel=0 code=8
+.param ten=0.1n en0=1 tedge=100p tk=0.5n vbsel=0 code=8
 .include spice/vco_tank.spice
 
 VDD vdd 0 {vdd}
@@ -24,13 +26,13 @@ Vvb0 vb0_s 0 {vbsel*vdd}
 Rvb0 vb0_s vb0 50
 Vvb1 vb1_s 0 {vbsel*vdd}
 Rvb1 vb1_s vb1 50
-* IREF: 300 uA sunk out of the pin, +10% with a 1 ns edge at 45 ns; 1 Mohm and 1 pF of pad
-Iiref iref 0 PWL(0 300u 45n 300u 46n 330u)
+* IREF: 300 uA sunk out of the pin, +10% with a 1 ns edge at 35 ns; 1 Mohm and 1 pF of pad
+Iiref iref 0 PWL(0 300u 35n 300u 36n 330u)
 
 .include benches/vco_tank_stimulus.inc
 
 .save v(tp) v(tn) i(l.xtank.xcoil.lp) i(l.xtank.xcoil.ln)
-.tran 5p 95n
+.tran 5p 85n
 
 .control
 let os_worst = -1
@@ -45,15 +47,15 @@ foreach sel 0 1
   let dt = time[1] - time[0]
   let npts = length(time)
   let tend = time[npts-1]
-  if (abs(dt - 5e-12) lt 1e-15) & (tend gt 94.9e-9)
-    let i0 = mean(icore[6400,9000])
-    let i1 = mean(icore[16000,19000])
-    let amp = vecmax(vd[16000,19000])
-    * 1 ns averages ending at 46 ns + m*0.1 ns, m = 0..340 (to 80 ns)
+  if (abs(dt - 5e-12) lt 1e-15) & (tend gt 84.9e-9)
+    let i0 = mean(icore[4400,7000])
+    let i1 = mean(icore[14000,17000])
+    let amp = vecmax(vd[14000,17000])
+    * 1 ns averages ending at 36 ns + m*0.1 ns, m = 0..340 (to 70 ns)
     let pk = -1
     let m = 0
     while m lt 341
-      let hi = 9200 + m*20
+      let hi = 7200 + m*20
       let lo = hi - 200
       let ia = mean(icore[lo,hi])
       if ia gt pk
@@ -61,11 +63,11 @@ foreach sel 0 1
       end
       let m = m + 1
     end
-    * the settled band's top: highest 1 ns average ending in 81-95 ns
+    * the settled band's top: highest 1 ns average ending in 71-85 ns
     let pkset = -1
     let m = 0
     while m lt 141
-      let hi = 16200 + m*20
+      let hi = 14200 + m*20
       let lo = hi - 200
       let ia = mean(icore[lo,hi])
       if ia gt pkset

@@ -1,18 +1,15 @@
-* prescaler: the divide-by-16 alone, driven through the lo_buffer at the band's ends.
-* Two copies run side by side in one transient, one at 4.4 GHz and one at 5.6 GHz. Each
-* copy: a differential sine standing for the tank (0.45 V peak a side around VDD = 0.9 V
-* peak differential, the swing budget at ss_1p14V_85C) through 50 ohm a side into
-* lo_buffer; LOP/LON loaded by an external cml_div2 (its outputs by 10 fF) and by the
-* prescaler; DIV16 loaded by one sg13g2_buf_1 (its output by 5 fF).
-* NB is made as in vco_bias: 100 uA into a diode-connected sg13_lv_nmos w=2u l=0.5u.
-* Prints: divides_ok = 1 only if each of 4 consecutive DIV16 periods (after 5 ns of
-* start-up) equals 16 input periods within 1% at both frequencies (one slipped input
-* cycle moves a period by 6%); err_pct_4g4, err_pct_5g6 (worst period error, %);
-* i_presc_ma, i_buf_ma (prescaler and lo_buffer supply current, 5.6 GHz copy) and
-* i_presc_4g4_ma.
-* The transient starts from zero node voltages (uic): the DC operating point of two
-* cascaded dynamic TSPC stages with a static clock does not converge at ss_1p14V_m40C
-* (docs/notes-prescaler.md, failure 5).
+prescaler: the divide-by-16 alone, driven through the lo_buffer at 4.4 and 5.6 GHz
+*******************************************************************************
+* prescaler.sp  divide-by-16 through the LO buffer at the band's ends
+*******************************************************************************
+* Two copies in one transient, 4.4 and 5.6 GHz: a tank stand-in of 0.45 V a side through 50 ohm
+* into lo_buffer; LOP/LON load: an external cml_div2 and the prescaler; DIV16 load: sg13g2_buf_1.
+* divides_ok = 1 only if each of 4 consecutive DIV16 periods after 4.5 ns is 16 input periods
+* within 1% at both frequencies (a slipped input cycle moves a period by 6%). Also err_pct_4g4,
+* err_pct_5g6, lo_side_v (the LO at the dividers' input, peak a side, the lesser copy),
+* i_presc_ma, i_presc_4g4_ma and i_buf_ma.
+* The transient starts from zero node voltages (uic): the DC point of two cascaded TSPC stages
+* with a static clock does not converge at ss_1p14V_m40C.
 .include spice/prescaler.spice
 
 * fa and fb are also typed into the periods pa and pb of the .control section below
@@ -27,9 +24,9 @@ VBB vdd vbb 0
 * the external divider's own bench supply
 VDDX vddx 0 {vdd}
 
-* NB: 100 uA into the NB unit diode, one for each copy's lo_buffer and prescaler (39 tail
+* NB: 100 uA into the NB unit diode, one for each copy's lo_buffer and prescaler (47 tail
 * units, as in the IP) and one for each external divider (its own bias, as in top.sp).
-* From 0 V the 100 uA charges the tail gates in ~3 ns; the measurement starts at 5 ns.
+* From 0 V the 100 uA charges the tail gates in ~3 ns; the measurement starts at 4.5 ns.
 Inba vdd nba 100u
 Xnba nba nba 0 0 sg13_lv_nmos w=2u l=0.5u
 Inbb vdd nbb 100u
@@ -38,6 +35,16 @@ Inxa vddx nxa 100u
 Xnxa nxa nxa 0 0 sg13_lv_nmos w=2u l=0.5u
 Inxb vddx nxb 100u
 Xnxb nxb nxb 0 0 sg13_lv_nmos w=2u l=0.5u
+
+*==== divider start ==========================================================
+* The dividers are symmetric: a 2 fC differential kick into each master once NB is up
+* (~3 ns) stands for the mismatch that starts a real divider.
+Ikea  xea.mp      xea.mn      PWL(0 0 3.5n 0 3.51n 20u 3.61n 20u 3.62n 0)
+Ika1  xpa.xd1.mp  xpa.xd1.mn  PWL(0 0 3.5n 0 3.51n 20u 3.61n 20u 3.62n 0)
+Ika2  xpa.xd2.mp  xpa.xd2.mn  PWL(0 0 3.5n 0 3.51n 20u 3.61n 20u 3.62n 0)
+Ikeb  xeb.mp      xeb.mn      PWL(0 0 3.5n 0 3.51n 20u 3.61n 20u 3.62n 0)
+Ikb1  xpb.xd1.mp  xpb.xd1.mn  PWL(0 0 3.5n 0 3.51n 20u 3.61n 20u 3.62n 0)
+Ikb2  xpb.xd2.mp  xpb.xd2.mn  PWL(0 0 3.5n 0 3.51n 20u 3.61n 20u 3.62n 0)
 
 * --- copy A: 4.4 GHz ---------------------------------------------------------------
 VSAP sap 0 dc {vdd} sin({vdd} {ampl} {fa} 0 0 0)
@@ -65,8 +72,8 @@ XPB vpb 0 lopb lonb divb nbb prescaler
 XLB yb divb vdd 0 sg13g2_buf_1
 CLB yb 0 5f
 
-.save v(vdd) v(diva) v(divb) i(vpa) i(vba) i(vpb) i(vbb)
-.tran 0.7p 24n 0 0.7p uic
+.save v(vdd) v(diva) v(divb) i(vpa) i(vba) i(vpb) i(vbb) v(lopa) v(lona) v(lopb) v(lonb)
+.tran 0.7p 23n 0 0.7p uic
 
 .control
 run
@@ -75,10 +82,10 @@ let vddv = -1
 let ipa = -1
 let ipb = -1
 let ibb = -1
-meas tran vddv avg v(vdd) from=5n to=24n
-meas tran ipa avg i(vpa) from=5n to=24n
-meas tran ipb avg i(vpb) from=5n to=24n
-meas tran ibb avg i(vbb) from=5n to=24n
+meas tran vddv avg v(vdd) from=4.5n to=23n
+meas tran ipa avg i(vpa) from=4.5n to=23n
+meas tran ipb avg i(vpb) from=4.5n to=23n
+meas tran ibb avg i(vbb) from=4.5n to=23n
 let half = 0.5*vddv
 * rising DIV16 edges 1..5 after 5 ns, both copies
 let ta1 = -1
@@ -91,17 +98,21 @@ let tb2 = -1
 let tb3 = -1
 let tb4 = -1
 let tb5 = -1
-meas tran ta1 when v(diva)=$&half rise=1 td=5n
-meas tran ta2 when v(diva)=$&half rise=2 td=5n
-meas tran ta3 when v(diva)=$&half rise=3 td=5n
-meas tran ta4 when v(diva)=$&half rise=4 td=5n
-meas tran ta5 when v(diva)=$&half rise=5 td=5n
-meas tran tb1 when v(divb)=$&half rise=1 td=5n
-meas tran tb2 when v(divb)=$&half rise=2 td=5n
-meas tran tb3 when v(divb)=$&half rise=3 td=5n
-meas tran tb4 when v(divb)=$&half rise=4 td=5n
-meas tran tb5 when v(divb)=$&half rise=5 td=5n
-let bad = (vddv lt 0) + (ipa lt 0) + (ipb lt 0) + (ibb lt 0)
+meas tran ta1 when v(diva)=$&half rise=1 td=4.5n
+meas tran ta2 when v(diva)=$&half rise=2 td=4.5n
+meas tran ta3 when v(diva)=$&half rise=3 td=4.5n
+meas tran ta4 when v(diva)=$&half rise=4 td=4.5n
+meas tran ta5 when v(diva)=$&half rise=5 td=4.5n
+meas tran tb1 when v(divb)=$&half rise=1 td=4.5n
+meas tran tb2 when v(divb)=$&half rise=2 td=4.5n
+meas tran tb3 when v(divb)=$&half rise=3 td=4.5n
+meas tran tb4 when v(divb)=$&half rise=4 td=4.5n
+meas tran tb5 when v(divb)=$&half rise=5 td=4.5n
+let loa = -1
+let lob = -1
+meas tran loa pp v(lopa) from=8n to=23n
+meas tran lob pp v(lopb) from=8n to=23n
+let bad = (loa lt 0) + (lob lt 0) + (vddv lt 0) + (ipa lt 0) + (ipb lt 0) + (ibb lt 0)
 if bad gt 0
   echo "prescaler: a supply measurement failed; no figure printed"
 else
@@ -111,6 +122,10 @@ else
   let i_presc_ma = ipb*1e3
   let i_presc_4g4_ma = ipa*1e3
   let i_buf_ma = ibb*1e3
+  let lo_side_v = 0.5*loa
+  if lob lt loa
+    let lo_side_v = 0.5*lob
+  end
   if miss gt 0
     echo "prescaler: fewer than 5 DIV16 edges at one frequency"
     echo "divides_ok = 0"
@@ -139,6 +154,7 @@ else
   echo "i_presc_ma = $&i_presc_ma"
   echo "i_presc_4g4_ma = $&i_presc_4g4_ma"
   echo "i_buf_ma = $&i_buf_ma"
+  echo "lo_side_v = $&lo_side_v"
 end
 .endc
 .end

@@ -1,23 +1,33 @@
-pushing: vco_tank frequency against its supply, codes 0000 and 1111 - supply pushing
+pushing: vco_tank frequency against its supply, codes 0000 and 1111 - supply pushing, band ends, device voltages
 * Two supplies 60 mV apart inside 1.14-1.26 V (DR-7): vlo = min(max(vdd - 30 mV, 1.14), 1.20),
 * vhi = vlo + 60 mV (1.17/1.23 V at 1.20 V, 1.14/1.20 V at 1.14 V, 1.20/1.26 V at 1.26 V).
-* One run a code (alterparam, 0000 then 1111): the supply sits at vlo, then steps to vhi in 1 ns at tstep and
-* the bias and tank settle for 39 ns. Each frequency is taken from 200 cycles of TP-TN (zero
-* crossings, rise to rise): at vlo from 60 ns, at vhi from tstep + 40 ns. The frequency settles
-* ~50 ns after EN: in a 300 ns run at code 0000 (tt), the 200-cycle window from 20 ns read
-* 5312.3 MHz and the six windows after it 5306.7 MHz within 0.02 MHz; a null pair that started
-* at 35 ns read -11.8 MHz/V.
-* At code 0000 a null pair: two consecutive 200-cycle windows at vlo (the same supply twice);
-* null_mhz_per_v = (f2 - f1) / 60 mV shows the simulator's own spread, which must stay far
-* below the pushing it measures (DR-7).
-* mhz_per_v: (f(vhi) - f(vlo)) / 60 mV, the code of larger magnitude, with its sign.
+* Five short runs (alterparam), each from an operating point with EN high at its own supply, so
+* that no node has to settle after a supply step (a step left a ~15 ns tail of ~1 MHz):
+*   code 0000 at vlo; code 0000 at vlo with the kick 0.1003 ns later (the null pair: the
+*   waveform moves against the fixed time grid, so the two runs differ in their numerics);
+*   code 0000 at vhi; code 1111 at vlo; code 1111 at vhi.
+* The kick (DR-4, 50 uA in 10 ps) comes at 0.5 ns. The frequency is taken from 24 cycles of
+* TP-TN (zero crossings, rise to rise) once the amplitude has settled: from 10 ns, or later in
+* 1.5 ns steps (the run is halted and resumed) until two successive 1.5 ns peaks agree within
+* 1%; code 1111 at ss_1p14V_85C takes ~30 ns to grow from the kick. The first run of each code
+* sets the window, and its other runs use the same one. The frequency still drifts by ~0.1 MHz
+* in 4 ns there (VTUNE's 1 kohm + 10 pF settling after the varactor's charge moves with the
+* amplitude), alike in every run of a code, so it cancels in each difference; the band ends
+* read up to ~1 MHz above the settled frequency.
+* null_mhz_per_v = (f2 - f1) / 60 mV of the two runs at the same supply and code: the
+* simulator's own spread, which must stay far below the pushing it measures (DR-7).
+* mhz_per_v: (f(vhi) - f(vlo)) / (vhi - vlo), the code of larger magnitude, with its sign.
+* f0000_ghz, f1111_ghz: each code's frequency at the corner's own supply, interpolated between
+* vlo and vhi (exact at 1.14 and 1.26 V), to show the band's ends (RV-3).
+* stress_v: the largest |V_DS|, |V_GD| and |V_GS| over the five runs of every device on TP/TN
+* and in the tails (RV-1, RV-13); an echo line names the device and terminal pair.
 * One method and one fixed TMAX for every frequency bench (DR-8): trapezoidal, 0.7 ps.
 .include spice/vco_tank.spice
 
-.param ten=2n en0=0 tedge=100p tk=10n code=0 tstep=150n
-.param vlo={min(max(vdd-0.03, 1.14), 1.20)} vhi={vlo+0.06}
+.param ten=0.1n en0=1 tedge=100p tk=0.5n code=0 sel=0
+.param vlo={min(max(vdd-0.03, 1.14), 1.20)}
 
-VDD vdd 0 PWL(0 {vlo} {tstep} {vlo} {tstep+1n} {vhi})
+VDD vdd 0 {vlo+0.06*sel}
 Vvb0 vb0_s 0 0
 Rvb0 vb0_s vb0 50
 Vvb1 vb1_s 0 0
@@ -26,62 +36,184 @@ Iiref iref 0 300u
 
 .include benches/vco_tank_stimulus.inc
 
-.save v(tp) v(tn)
-.tran 0.7p 235n 0 0.7p
+.save v(b0) v(b1) v(b2) v(b3) v(lon) v(lop) v(tn) v(tp) v(vtune) v(xtank.rep) v(xtank.xbuf.gn) v(xtank.xbuf.gp) v(xtank.xbuf.s) v(xtank.xcore.a0) v(xtank.xcore.a1) v(xtank.xcore.a2) v(xtank.xcore.a3) v(xtank.xcore.bn0) v(xtank.xcore.bn1) v(xtank.xcore.bn2) v(xtank.xcore.bn3) v(xtank.xcore.cs) v(xtank.xcore.csr) v(xtank.xcore.gn) v(xtank.xcore.gp) v(xtank.xvar.gvn) v(xtank.xvar.gvp)
+.save v(vdd) v(en_s)
 
 .control
-* code 0000 first (plot tran1), then code 1111 (plot tran2); each measure starts from a
-* sentinel, which a failed measure keeps, and then nothing is printed
-run
-let vd = v(tp) - v(tn)
-let ta1 = -1
-let ta2 = -1
-let ta3 = -1
-let tb1 = -1
-let tb2 = -1
-meas tran ta1 when vd=0 rise=1 td=60n
-meas tran ta2 when vd=0 rise=201 td=60n
-meas tran ta3 when vd=0 rise=401 td=60n
-meas tran tb1 when vd=0 rise=1 td=190n
-meas tran tb2 when vd=0 rise=201 td=190n
-alterparam code = 15
-reset
-run
-let vd = v(tp) - v(tn)
-let tc1 = -1
-let tc2 = -1
-let td1 = -1
-let td2 = -1
-meas tran tc1 when vd=0 rise=1 td=60n
-meas tran tc2 when vd=0 rise=201 td=60n
-meas tran td1 when vd=0 rise=1 td=190n
-meas tran td2 when vd=0 rise=201 td=190n
-let bad = (tran1.ta1 lt 0) + (tran1.ta2 lt 0) + (tran1.ta3 lt 0) + (tran1.tb1 lt 0)
-let bad = bad + (tran1.tb2 lt 0) + (tc1 lt 0) + (tc2 lt 0) + (td1 lt 0) + (td2 lt 0)
-if bad gt 0
+define vpk(x, y) vecmax(abs(x - y))
+
+*==== runs: code, supply (0 vlo, 1 vhi), kick time ===============================
+let rcode = 0*vector(5)
+let rsel = 0*vector(5)
+let rtk = 0*vector(5)
+let rcode[3] = 15
+let rcode[4] = 15
+let rsel[2] = 1
+let rsel[4] = 1
+let rtk = rtk + 0.5e-9
+let rtk[1] = 0.6003e-9
+
+*==== sentinels: a failed measure keeps them, and then nothing is printed =======
+let fr = 0*vector(5) - 1
+let vs = 0*vector(5) - 1
+let vnom = -1
+let stress_worst = -1
+set stress_dev = none
+* kept across the runs' plots
+let tw = -1
+let tend = -1
+let tnow = -1
+let tnext = -1
+let ta = -1
+let tb = -1
+let n = 0
+let r = 0
+while r lt 5
+  let cc = rcode[r]
+  let ss = rsel[r]
+  let kk = rtk[r]
+  alterparam code = $&cc
+  alterparam sel = $&ss
+  alterparam tk = $&kk
+  reset
+  if (r eq 0) | (r eq 3)
+    * first run of a code: halt at 10 ns, then every 1.5 ns until the amplitude has settled
+    stop when time > 10n
+    tran 0.7p 60n 0 0.7p
+    let tw = -1
+    let n = 0
+    while n lt 20
+      let tnow = 10e-9 + n*1.5e-9
+      let ta = tnow - 1.5e-9
+      let tb = tnow - 3e-9
+      let vd = v(tp) - v(tn)
+      let p1 = -1
+      let p2 = -1
+      meas tran p1 max vd from=$&ta to=$&tnow
+      meas tran p2 max vd from=$&tb to=$&ta
+      if (p1 gt 0.2) & (abs(p1/p2 - 1) lt 0.01)
+        let tw = tnow
+        break
+      end
+      let tnext = tnow + 1.5e-9
+      delete all
+      stop when time > $&tnext
+      resume
+      let n = n + 1
+    end
+    delete all
+    if tw lt 0
+      echo "pushing run $&r: the amplitude did not settle by 40 ns"
+      let tw = 40e-9
+    end
+    let tend = tw + 5.8e-9
+    stop when time > $&tend
+    resume
+    delete all
+  else
+    let tend = tw + 5.8e-9
+    tran 0.7p $&tend 0 0.7p
+  end
+  let vd = v(tp) - v(tn)
+  let t1 = -1
+  let t2 = -1
+  let amp = -1
+  let vsup = -1
+  let ven = -1
+  meas tran t1 when vd=0 rise=1 td=$&tw
+  meas tran t2 when vd=0 rise=25 td=$&tw
+  meas tran amp max vd from=$&tw to=$&tend
+  meas tran vsup avg v(vdd) from=$&tw to=$&tend
+  meas tran ven avg v(en_s) from=$&tw to=$&tend
+  if (t1 gt 0) & (t2 gt t1) & (amp gt 0.2) & (vsup gt 1)
+    let fr[r] = 24/(t2 - t1)
+    let vs[r] = vsup
+    let vnom = ven
+  end
+  let fcur = fr[r]
+  echo "pushing run $&r: code $&cc, supply $&vsup V, window from $&tw s, f $&fcur Hz, amplitude $&amp V"
+
+  * device voltages over this run
+  let vz = 0*time
+  let st = vector(38)
+  let st[0] = vpk(v(tp), v(xtank.xcore.cs))
+  let st[1] = vpk(v(xtank.xcore.gp), v(tp))
+  let st[2] = vpk(v(xtank.xcore.gp), v(xtank.xcore.cs))
+  let st[3] = vpk(v(tn), v(xtank.xcore.cs))
+  let st[4] = vpk(v(xtank.xcore.gn), v(tn))
+  let st[5] = vpk(v(xtank.xcore.gn), v(xtank.xcore.cs))
+  let st[6] = vpk(v(xtank.rep), v(xtank.xcore.csr))
+  let st[7] = vpk(v(xtank.xcore.gp), v(xtank.rep))
+  let st[8] = vpk(v(xtank.xcore.gp), v(xtank.xcore.csr))
+  let st[9] = vpk(v(xtank.rep), v(xtank.xcore.csr))
+  let st[10] = vpk(v(xtank.xcore.gn), v(xtank.rep))
+  let st[11] = vpk(v(xtank.xcore.gn), v(xtank.xcore.csr))
+  let st[12] = vpk(v(xtank.xcore.cs), vz)
+  let st[13] = vpk(v(xtank.rep), v(xtank.xcore.cs))
+  let st[14] = vpk(v(xtank.rep), vz)
+  let st[15] = vpk(v(xtank.xcore.csr), vz)
+  let st[16] = vpk(v(xtank.rep), v(xtank.xcore.csr))
+  let st[17] = vpk(v(xtank.rep), vz)
+  let st[18] = vpk(v(xtank.xcore.a0), v(xtank.xcore.bn0))
+  let st[19] = vpk(v(b0), v(xtank.xcore.a0))
+  let st[20] = vpk(v(b0), v(xtank.xcore.bn0))
+  let st[21] = vpk(v(xtank.xcore.a1), v(xtank.xcore.bn1))
+  let st[22] = vpk(v(b1), v(xtank.xcore.a1))
+  let st[23] = vpk(v(b1), v(xtank.xcore.bn1))
+  let st[24] = vpk(v(xtank.xcore.a2), v(xtank.xcore.bn2))
+  let st[25] = vpk(v(b2), v(xtank.xcore.a2))
+  let st[26] = vpk(v(b2), v(xtank.xcore.bn2))
+  let st[27] = vpk(v(xtank.xcore.a3), v(xtank.xcore.bn3))
+  let st[28] = vpk(v(b3), v(xtank.xcore.a3))
+  let st[29] = vpk(v(b3), v(xtank.xcore.bn3))
+  let st[30] = vpk(v(xtank.xvar.gvp), v(vtune))
+  let st[31] = vpk(v(xtank.xvar.gvn), v(vtune))
+  let st[32] = vpk(v(lon), v(xtank.xbuf.s))
+  let st[33] = vpk(v(xtank.xbuf.gp), v(lon))
+  let st[34] = vpk(v(xtank.xbuf.gp), v(xtank.xbuf.s))
+  let st[35] = vpk(v(lop), v(xtank.xbuf.s))
+  let st[36] = vpk(v(xtank.xbuf.gn), v(lop))
+  let st[37] = vpk(v(xtank.xbuf.gn), v(xtank.xbuf.s))
+  let sv = vecmax(st)
+  let k = 0
+  set sw = none
+  foreach nm M1:V_DS M1:V_GD M1:V_GS M2:V_DS M2:V_GD M2:V_GS MR1:V_DS MR1:V_GD MR1:V_GS MR2:V_DS MR2:V_GD MR2:V_GS MT:V_DS MT:V_GD MT:V_GS MTR:V_DS MTR:V_GD MTR:V_GS SW0:V_DS SW0:V_GD SW0:V_GS SW1:V_DS SW1:V_GD SW1:V_GS SW2:V_DS SW2:V_GD SW2:V_GS SW3:V_DS SW3:V_GD SW3:V_GS MVP:V_GS MVN:V_GS BUF1:V_DS BUF1:V_GD BUF1:V_GS BUF2:V_DS BUF2:V_GD BUF2:V_GS
+    if st[k] eq sv
+      set sw = $nm
+    end
+    let k = k + 1
+  end
+  if sv gt stress_worst
+    let stress_worst = sv
+    set stress_dev = "$sw"
+  end
+  let r = r + 1
+end
+
+if (vecmin(fr) lt 0) | (vnom lt 1)
   echo "pushing: a measurement failed; no figure printed"
 else
-  let f0lo = 200/(tran1.ta2 - tran1.ta1)
-  let f0lo2 = 200/(tran1.ta3 - tran1.ta2)
-  let f0hi = 200/(tran1.tb2 - tran1.tb1)
-  let f15lo = 200/(tc2 - tc1)
-  let f15hi = 200/(td2 - td1)
-  * vhi - vlo = 60 mV at every corner
-  let p0 = (f0hi - f0lo)/0.06/1e6
-  let p15 = (f15hi - f15lo)/0.06/1e6
+  let dv0 = vs[2] - vs[0]
+  let dv15 = vs[4] - vs[3]
+  let p0 = (fr[2] - fr[0])/dv0/1e6
+  let p15 = (fr[4] - fr[3])/dv15/1e6
   let pw = p0
   if abs(p15) gt abs(p0)
     let pw = p15
   end
-  let null_mhz_per_v = (f0lo2 - f0lo)/0.06/1e6
-  let f0000_ghz = f0lo/1e9
-  let f1111_ghz = f15lo/1e9
+  let null_mhz_per_v = (fr[1] - fr[0])/0.06/1e6
+  * each code at the corner's own supply
+  let f0000_ghz = (fr[0] + (vnom - vs[0])/dv0*(fr[2] - fr[0]))/1e9
+  let f1111_ghz = (fr[3] + (vnom - vs[3])/dv15*(fr[4] - fr[3]))/1e9
+  let stress_v = stress_worst
   echo "f0000_ghz = $&f0000_ghz"
   echo "f1111_ghz = $&f1111_ghz"
   echo "push0000_mhz_per_v = $&p0"
   echo "push1111_mhz_per_v = $&p15"
   echo "mhz_per_v = $&pw"
   echo "null_mhz_per_v = $&null_mhz_per_v"
+  echo "stress_v = $&stress_v"
+  echo "stress_v worst device: $stress_dev"
 end
 .endc
 .end

@@ -1,8 +1,14 @@
-* top: the whole IP (vco_ip) on transistors with its calibration logic in the loop, at one corner.
-* OVR presets the band code so that only the final count runs (EN -> about 0.9 us -> DONE).
+* top: the whole IP (vco_ip) on transistors with its calibration logic in the loop, at one corner
+*******************************************************************************
+* top.sp  whole IP with its logic, OVR preset, one final count
+*******************************************************************************
+* OVR presets the band code so that only the final count runs: the window opens 117 ns after
+* EN and DONE rises at ~842 ns, so the run ends at 860 ns.
 * The preset code: see the .param line below, and docs/review.md (DR-2) for where it comes from.
 * Prints: done, f_lo_ghz, count, count_vs_lo = |count - f_LO x 40 ns|, power_mw, lo_vpk.
-* One method and one fixed TMAX for every frequency bench (DR-8): trapezoidal, 0.7 ps.
+* Fixed step 2.8 ps (trapezoidal), coarser than the 0.7 ps of the short frequency benches:
+* halving it moved f_LO by 0.041% at typical (4.8215 against 4.8235 GHz), within the 0.05%
+* that the whole-IP decks allow, and the step sets the cost of this deck.
 .include spice/vco_tank.spice
 .include spice/prescaler.spice
 .include spice/vco_analog.spice
@@ -16,7 +22,7 @@
 .include benches/vco_ip_stimulus.inc
 
 .save v(vdd) v(lop) v(lon) v(done) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) i(vdd)
-.tran 0.7p 940n 0 0.7p uic
+.tran 2.8p 860n 0 2.8p uic
 
 .control
 run
@@ -37,24 +43,24 @@ let lo_min = 1
 let idd = 1
 let vddv = -1
 * DONE and the count, read at the end of the run
-meas tran vdone find v(done) at=935n
-meas tran vc7 find v(cnt7) at=935n
-meas tran vc6 find v(cnt6) at=935n
-meas tran vc5 find v(cnt5) at=935n
-meas tran vc4 find v(cnt4) at=935n
-meas tran vc3 find v(cnt3) at=935n
-meas tran vc2 find v(cnt2) at=935n
-meas tran vc1 find v(cnt1) at=935n
-meas tran vc0 find v(cnt0) at=935n
+meas tran vdone find v(done) at=855n
+meas tran vc7 find v(cnt7) at=855n
+meas tran vc6 find v(cnt6) at=855n
+meas tran vc5 find v(cnt5) at=855n
+meas tran vc4 find v(cnt4) at=855n
+meas tran vc3 find v(cnt3) at=855n
+meas tran vc2 find v(cnt2) at=855n
+meas tran vc1 find v(cnt1) at=855n
+meas tran vc0 find v(cnt0) at=855n
 * LO frequency from 2400 cycles of the differential LO inside the counting window
 let vlo = v(lop) - v(lon)
 meas tran tlo1 when vlo=0 rise=1 td=200n
 meas tran tlo2 when vlo=0 rise=2401 td=200n
-meas tran lo_max max vlo from=200n to=800n
-meas tran lo_min min vlo from=200n to=800n
+meas tran lo_max max vlo from=200n to=750n
+meas tran lo_min min vlo from=200n to=750n
 * supply current while oscillating and counting (the IP's own supply only)
-meas tran idd avg i(vdd) from=200n to=800n
-meas tran vddv avg v(vdd) from=200n to=800n
+meas tran idd avg i(vdd) from=200n to=750n
+meas tran vddv avg v(vdd) from=200n to=750n
 let bad = (vdone lt 0) + (vc7 lt 0) + (vc6 lt 0) + (vc5 lt 0) + (vc4 lt 0) + (vc3 lt 0) + (vc2 lt 0)
 let bad = bad + (vc1 lt 0) + (vc0 lt 0) + (tlo1 lt 0) + (tlo2 lt 0) + (lo_max lt 0) + (lo_min gt 0) + (idd gt 0) + (vddv lt 0)
 if bad gt 0
@@ -76,5 +82,6 @@ else
   echo "power_mw = $&power_mw"
   echo "lo_vpk = $&lo_vpk"
 end
+rusage cputime
 .endc
 .end

@@ -2,7 +2,7 @@
 * nothing is biased and the tank cannot start; the logic, searching (OVR low), must end its run
 * by its bounded time-out with DONE low. The run lasts past that time-out (57 REFCLK cycles after
 * the first window opens, about 1.3 us from EN) and prints done at the end, and the supply current.
-* A recorded run (make iref-open), used by no row.
+* A recorded run (make iref-open), used by no row. Fixed step 2.8 ps, as in top.
 .include spice/vco_tank.spice
 .include spice/prescaler.spice
 .include spice/vco_analog.spice
@@ -15,7 +15,7 @@
 .include benches/vco_ip_stimulus.inc
 
 .save v(vdd) v(done) v(lop) v(lon) i(vdd)
-.tran 0.7p 1600n 0 0.7p uic
+.tran 2.8p 1600n 0 2.8p uic
 
 .control
 run

@@ -58,3 +58,10 @@ Cpb2 band2 0 10f
 Cpb1 band1 0 10f
 Cpb0 band0 0 10f
 
+
+*==== divider start ==========================================================
+* The dividers are symmetric. A 2 fC differential kick (20 uA for 100 ps) into each master,
+* 30 ns after EN when NB is up, stands for the mismatch that starts a real one.
+Ikext  xext.mp                  xext.mn                  PWL(0 0 {ten+30n} 0 {ten+30.01n} 20u {ten+30.11n} 20u {ten+30.12n} 0)
+Ikd1   xip.xana.xpresc.xd1.mp   xip.xana.xpresc.xd1.mn   PWL(0 0 {ten+30n} 0 {ten+30.01n} 20u {ten+30.11n} 20u {ten+30.12n} 0)
+Ikd2   xip.xana.xpresc.xd2.mp   xip.xana.xpresc.xd2.mn   PWL(0 0 {ten+30n} 0 {ten+30.01n} 20u {ten+30.11n} 20u {ten+30.12n} 0)

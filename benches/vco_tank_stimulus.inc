@@ -35,3 +35,9 @@ Cdpn dpn 0 10f
 
 * 1 mV differential kick (a 50 uA step in 10 ps into the tank) once EN has risen (DR-4)
 Ikick tn tp PWL(0 0 {tk} 0 {tk+10p} 50u)
+
+*==== divider start ==========================================================
+* The dividers are symmetric. A 2 fC differential kick (20 uA for 100 ps) into each master,
+* 5 ns after the tank's kick when NB is up, stands for the mismatch that starts a real one.
+Ikdx  xdx.mp  xdx.mn  PWL(0 0 {tk+5n} 0 {tk+5.01n} 20u {tk+5.11n} 20u {tk+5.12n} 0)
+Ikdp  xdp.mp  xdp.mn  PWL(0 0 {tk+5n} 0 {tk+5.01n} 20u {tk+5.11n} 20u {tk+5.12n} 0)

@@ -7,8 +7,10 @@
 // 4.900 GHz, one count = 25 MHz. A bit is kept when count > TARGET (frequency too high).
 // The search ends at c, the last code above target; then c and c+1 are compared and the one
 // whose count is nearer TARGET is kept (DR-3; on a tie c is kept). A count already taken at
-// that code during the search is reused: c is the last kept trial, and c+1 was the last trial
-// when bit 0 was cleared. A final count then runs at the chosen code.
+// that code during the search is reused: c is the last kept trial, and c+1 is the last cleared
+// trial (every later bit was kept), so only c = 0000 is ever counted again. The chosen code's
+// own count is the final count, so no window runs again there; DONE rises with the band's
+// last change, and the tank settles within a few ns.
 // With OVR high when EN rises: band = BIN and only the final count runs.
 //
 // DONE (DR-6) rises only when the final window's handshake came back from the DIV16 domain
@@ -29,8 +31,10 @@
 //                           at least one DIV16 plus one REFCLK cycle (quasi-static, no
 //                           synchroniser; a false path for timing).
 module vco_cal #(
-    parameter int START_CYC  = 6,    // REFCLK cycles after reset release before the first
-                                     // window: bias and core start-up (spec: 100 ns)
+    parameter int START_CYC  = 3,    // REFCLK cycles after reset release before the first
+                                     // window: with the reset synchroniser's two cycles the
+                                     // window opens >= 100 ns after EN at any phase, the
+                                     // start-up rows' limit (settled in <= 40 ns)
     parameter int SETTLE_CYC = 4,    // REFCLK cycles after each band change: 80 ns, the
                                      // bank switches settle in a few ns
     parameter int WIN_CYC    = 32,   // counting window, REFCLK cycles (640 ns)
@@ -46,7 +50,7 @@ module vco_cal #(
     input  logic       clk_div,      // DIV16 from the prescaler
     output logic [3:0] band,         // BAND3:0 to the capacitor bank drivers
     output logic       done,         // DONE: a valid final count
-    output logic [7:0] count         // CNT7:0: the last completed count (test port)
+    output logic [7:0] count         // CNT7:0: the last count, at the end the chosen code's
 );
 
   localparam logic [7:0] TGT8 = 8'(TARGET);
@@ -130,6 +134,7 @@ module vco_cal #(
   wire [3:0] bit_m   = 4'b0001 << bitp;            // the trial bit
   wire [3:0] c_next  = hi ? band : (band & ~bit_m); // keep or clear it
   wire       c_top   = (code_c == 4'hF);           // c has no neighbour c+1
+  wire       pick_c1 = !c_top && (dist_tgt(n_c1) < dist_tgt(n_c));
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -196,7 +201,7 @@ module vco_cal #(
               if (hi) begin                // trial kept: it is the new c
                 n_c <= count;
                 v_c <= 1'b1;
-              end else if (bitp == 2'd0) begin // bit 0 cleared: the trial was c+1
+              end else begin               // cleared: c+1 unless a later trial clears
                 n_c1 <= count;
                 v_c1 <= 1'b1;
               end
@@ -231,9 +236,17 @@ module vco_cal #(
           state <= S_SETTLE;
           if (!v_c) band <= code_c;                    // c = 0000 was never a trial
           else if (!c_top && !v_c1) band <= code_c + 4'd1;
-          else begin
-            phase <= P_FINAL;
-            band  <= (!c_top && dist_tgt(n_c1) < dist_tgt(n_c)) ? code_c + 4'd1 : code_c;
+          else begin                                   // both counted: reuse, no window
+            state <= S_END;
+            if (pick_c1) begin
+              band  <= code_c + 4'd1;
+              count <= n_c1;
+              done  <= dist_tgt(n_c1) <= TOL8;
+            end else begin
+              band  <= code_c;
+              count <= n_c;
+              done  <= dist_tgt(n_c) <= TOL8;
+            end
           end
         end
 

@@ -30,6 +30,7 @@ module vco_cal_cosim (
                dout[12:5]);
     state_q <= u_cal.state;
   end
+  // $strobe: band and count change on the same edge as DONE when a search count is reused
   always @(posedge dout[4])
-    $display("vco_cal: t = %0.1f ns  DONE  band %b  count %0d", $realtime, dout[3:0], dout[12:5]);
+    $strobe("vco_cal: t = %0.1f ns  DONE  band %b  count %0d", $realtime, dout[3:0], dout[12:5]);
 endmodule

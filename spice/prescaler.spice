@@ -6,7 +6,7 @@
 * Chain: cml_div2 -> cml_div2 -> cml2cmos -> tspc_div2 -> tspc_div2.
 * Wire loads are the kit's cparasitic, estimated for a compact floorplan (~20-50 um runs at
 * ~0.1-0.2 fF/um per net): 5 fF on each CML net, 3 fF on each CMOS net.
-* Current (typ): CML dividers + cml2cmos ~1.6 mA, TSPC stages ~40 uA.
+* Current: CML dividers 4 x 500 uA + cml2cmos 300 uA nominal (1.85 mA drawn at tt), TSPC ~40 uA.
 .subckt prescaler VDD VSS INP INN DIV16 NB
 XCWI1 INP VSS cparasitic c=5f
 XCWI2 INN VSS cparasitic c=5f

@@ -54,6 +54,32 @@ class SearchRecord(unittest.TestCase):
         self.assertEqual(figures["count"], 197)
         self.assertAlmostEqual(cpu, 15000.5)
 
+    def test_reused_final_count(self):
+        # the cheaper search: four windows, DONE on the count already taken at 1000
+        with open(case("search_log_reuse.txt")) as f:
+            windows, done, figures, cpu = search_record.parse(f.read())
+        self.assertEqual([w[1] for w in windows], ["1000", "1100", "1010", "1001"])
+        self.assertEqual([w[2] for w in windows], [197, 191, 194, 195])
+        self.assertEqual(done, (3282.1, "1000", 197))
+        self.assertIsNone(cpu)
+        out = io.StringIO()
+        with redirect_stdout(out):
+            search_record.main(["x", case("search_log_reuse.txt"), "test", "3456.7"])
+        self.assertIn("taken at band 1000 at 842.1 ns, reused", out.getvalue())
+        self.assertIn("CPU time: 3457 s", out.getvalue())
+        self.assertNotIn("incomplete", out.getvalue())
+
+    def test_final_window_is_not_called_reused(self):
+        out = io.StringIO()
+        with redirect_stdout(out):
+            search_record.main(["x", case("search_log_complete.txt"), "test"])
+        self.assertNotIn("reused", out.getvalue())
+        self.assertIn("CPU time: 15000 s", out.getvalue())
+
+    def test_garbled_cpu_time_fails(self):
+        with self.assertRaises(SystemExit):
+            search_record.main(["x", case("search_log_reuse.txt"), "test", "12 min"])
+
     def test_stopped_log_is_recorded_as_incomplete(self):
         out = io.StringIO()
         with redirect_stdout(out):

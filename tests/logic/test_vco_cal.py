@@ -9,8 +9,9 @@ register to log each window's (band, count) as the logic decides on it and to kn
 run has ended. Each logged window is checked to be within one count of f_LO(band) x 40 ns, and
 the window sequence and the final choice are replayed against a reference of the documented
 algorithm: SAR MSB first from 1000, keep a bit when count > 196; then c against c+1, the
-nearer count to 196 wins, a tie keeps c; a count already taken at c or c+1 is reused; then the
-final count; DONE = final window acknowledged and (OVR or |count - 196| <= 4).
+nearer count to 196 wins, a tie keeps c; a count already taken at c or c+1 (the last cleared
+trial) is reused, and the chosen code's count is the final count (no window runs again there);
+DONE = final count acknowledged and (OVR or |count - 196| <= 4).
 
 Count quantisation: a window reads floor(x) or floor(x) + 1 of x = f x 40 ns, so which of two
 codes is nearer can only be told within one count (25 MHz). The DR-3 cases place 4.90 GHz 3 MHz
@@ -55,6 +56,7 @@ class Bench:
         self.ftab = None  # list of 16 f_LO, or None for no DIV16 edges
         self.phase_ps = 0.0
         self.windows = []  # (band, count) at each decision
+        self.final_count = None  # the count the replay expects on the count output
         self.fails = []
         self.checks = 0
         self.tasks = []
@@ -153,11 +155,13 @@ class Bench:
         """Reference of the documented algorithm, fed with the counts the logic read.
         Returns (final band, done) and checks the window sequence."""
         w = list(self.windows)
+        self.final_count = None
         if ovr:
             self.check(len(w) == 1 and w[0][0] == band_in,
                        f"OVR: expected one window at {band_in}, got {w}")
             if not w:
                 return None, None
+            self.final_count = w[-1][1]
             return w[-1][0], 1
         i = 0
         code = 0
@@ -172,7 +176,7 @@ class Bench:
             if n > TGT:
                 code = trial
                 nc = n
-            elif b == 0:
+            else:  # the last cleared trial is c + 1
                 nc1 = n
         c = code
         if nc is None:  # c = 0000 was never a trial
@@ -188,9 +192,9 @@ class Bench:
             nc1 = w[i][1]
             i += 1
         pick = c + 1 if (c < 15 and abs(nc1 - TGT) < abs(nc - TGT)) else c
-        self.check(i == len(w) - 1 and w[-1][0] == pick,
-                   f"expected the final window at {pick} after {i} windows, got {w}")
-        nf = w[-1][1]
+        self.check(i == len(w), f"expected no window after the pick of {pick}, got {w}")
+        nf = nc1 if pick == c + 1 else nc
+        self.final_count = nf
         return pick, int(abs(nf - TGT) <= TOL)
 
     def check_search(self, expect_band=None, ovr=0, band_in=0):
@@ -201,9 +205,9 @@ class Bench:
         ref_band, ref_done = self.replay(ovr, band_in)
         self.check(band == ref_band, f"band {band}, reference replay gives {ref_band}")
         self.check(done == ref_done, f"done {done}, reference replay gives {ref_done}")
-        if self.windows:
-            self.check(count == self.windows[-1][1],
-                       f"count output {count} is not the final window's {self.windows[-1][1]}")
+        if self.final_count is not None:
+            self.check(count == self.final_count,
+                       f"count output {count} is not the chosen code's {self.final_count}")
         x = expected_count(self.ftab[band])
         self.check(abs(count - x) <= 1.0, f"final count {count}, expected {x:.2f} +- 1")
         if expect_band is not None:
