@@ -11,7 +11,7 @@ CORNER     ?= tt_1p20V_27C
 RTL        := rtl/vco_cal.sv
 COSIM      := sim/vco_cal_cosim.sv
 
-.PHONY: all build layout layout-png rules search iref-open script-test logic-image logic-test signoff demo search bench lock clean help
+.PHONY: all build layout layout-png rules crossings search iref-open script-test logic-image logic-test signoff demo search bench lock clean help
 
 help:
 	@echo "make build       build what the benches need (the logic's Icarus image)"
@@ -83,6 +83,14 @@ search: build
 	  "make search (signoff sim $(CONFIG) search --corner tt_1p20V_27C)" \
 	  $$(awk 'END {print $$1 + $$2}' $(SEARCH_OUT).cpu) \
 	  > runs/search_tt_1p20V_27C.txt; cat runs/search_tt_1p20V_27C.txt
+
+# The short benches at the crossings of the specification's ranges (RV-4), recorded in runs/.
+CROSS_OUT := build/crossings
+crossings: build
+	signoff sim signoff/crossings.toml core startup vbias prescaler --samples 0 --out $(CROSS_OUT) ; \
+	$(PYTHON) scripts/crossings_record.py signoff/crossings.toml $(CROSS_OUT)/spec/values.csv \
+	  "make crossings (signoff sim signoff/crossings.toml core startup vbias prescaler --samples 0)" \
+	  > runs/crossings.txt; cat runs/crossings.txt
 
 # The whole IP with IREF open at typical: DONE must stay low (DR-6); about an hour of CPU.
 iref-open: build

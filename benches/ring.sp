@@ -2,7 +2,7 @@ ring: vco_tank oscillating, 1.5% IREF step with a 20 ps edge - replica-loop ring
 *******************************************************************************
 * ring.sp  replica-loop ringing on period-averaged current and REP
 *******************************************************************************
-* IREF steps 300 -> 304.5 uA at 42 ns, once the amplitude has settled, at VB 00 and VB 11 (two
+* IREF steps 300 -> 304.5 uA at 25 ns, once the amplitude has settled, at VB 00 and VB 11 (two
 * runs by alterparam); code 1000, VTUNE 0.6 V.
 * The core current and REP are averaged over each whole oscillation period, between rising
 * zero crossings of TP-TN, so no class-C ripple is left to hide or fake ringing. A linear trend
@@ -15,10 +15,11 @@ ring: vco_tank oscillating, 1.5% IREF step with a 20 ps edge - replica-loop ring
 *   above REP's average over 1.25-1.75 ns, as a share of that change.
 * The step's edge is 20 ps at the bench's source; the pad's 1 pF and the mirror's gates slow it
 *   to ~0.4 ns at P1, as in use.
-* Every input through a real source: CMOS pins 50 ohm / 100 ps edges, EN rises at 2 ns; IREF
+* Every input through a real source: CMOS pins 50 ohm / 100 ps edges; an operating point with EN
+* high starts the run and a 1 mV kick at 0.5 ns starts the tank (start-up is the startup bench's); IREF
 * sunk by the bench; LOP/LON loaded by an external cml_div2 and a second one for the prescaler.
 * Fixed step 2 ps: the period averages scatter by < 0.01% of the current before the step.
-.param ten=2n en0=0 tedge=100p tk=10n vbsel=0 code=8 tstep=42n
+.param ten=0.1n en0=1 tedge=100p tk=0.5n vbsel=0 code=8 tstep=25n
 .include spice/vco_tank.spice
 
 VDD vdd 0 {vdd}
@@ -27,16 +28,16 @@ Vvb0 vb0_s 0 {vbsel*vdd}
 Rvb0 vb0_s vb0 50
 Vvb1 vb1_s 0 {vbsel*vdd}
 Rvb1 vb1_s vb1 50
-* IREF: 300 uA sunk out of the pin, +1.5% with a 20 ps edge at 42 ns
+* IREF: 300 uA sunk out of the pin, +1.5% with a 20 ps edge at 25 ns
 Iiref iref 0 PWL(0 300u {tstep} 300u {tstep+20p} 304.5u)
 
 .include benches/vco_tank_stimulus.inc
 
 .save v(tp) v(tn) v(xtank.rep) i(l.xtank.xcoil.lp) i(l.xtank.xcoil.ln)
-.tran 2p 55n 0 2p
+.tran 2p 38n 0 2p
 
 .control
-let ts = 42e-9
+let ts = 25e-9
 let ring_worst = -1
 let rep_worst = -1
 let nok = 0
@@ -50,17 +51,17 @@ foreach sel 0 1
   let qr = integ(v(xtank.rep))
   let tend = time[length(time) - 1]
   let amp = -1
-  meas tran amp max vd from=37n to=42n
+  meas tran amp max vd from=20n to=25n
 
-  *==== period averages from 37 to 55 ns ========================================
+  *==== period averages from 20 to 38 ns ========================================
   let nmax = 100
   let tz = vector(nmax)
   let nz = 0
   let k = 1
   let tk = 0
-  while (k le nmax) & (tk ge 0) & (tk lt 54e-9)
+  while (k le nmax) & (tk ge 0) & (tk lt 37e-9)
     let tk = -1
-    meas tran tk when vd=0 rise=$&k td=37n
+    meas tran tk when vd=0 rise=$&k td=20n
     if tk gt 0
       let tz[nz] = tk
       let nz = nz + 1
@@ -115,7 +116,7 @@ foreach sel 0 1
     end
     let m = m + 1
   end
-  if (np gt 60) & (nbad eq 0) & (na gt 8) & (nb gt 8) & (amp gt 0.2) & (tend gt 54.9e-9)
+  if (np gt 60) & (nbad eq 0) & (na gt 8) & (nb gt 8) & (amp gt 0.2) & (tend gt 37.9e-9)
     * trend lines through the two half-window means (taken at ts - 3.75 ns and ts - 1.25 ns)
     let bi = (sib/nb - sia/na)/2.5e-9
     let ai0 = sib/nb + bi*1.25e-9
