@@ -84,13 +84,13 @@ search: build
 	  $$(awk 'END {print $$1 + $$2}' $(SEARCH_OUT).cpu) \
 	  > runs/search_tt_1p20V_27C.txt; cat runs/search_tt_1p20V_27C.txt
 
-# The short benches at the crossings of the specification's ranges (RV-4), recorded in runs/.
-CROSS_OUT := build/crossings
+# The short benches at the crossings of the specification's ranges (RV-4), recorded in runs/:
+# the command, the commit, and what signoff printed for each row at each crossing.
+CROSS_CMD := signoff sim signoff/crossings.toml core startup vbias prescaler --samples 0 -j 5
 crossings: build
-	signoff sim signoff/crossings.toml core startup vbias prescaler --samples 0 --out $(CROSS_OUT) ; \
-	$(PYTHON) scripts/crossings_record.py signoff/crossings.toml $(CROSS_OUT)/spec/values.csv \
-	  "make crossings (signoff sim signoff/crossings.toml core startup vbias prescaler --samples 0)" \
-	  > runs/crossings.txt; cat runs/crossings.txt
+	{ echo "Short benches at the crossings, made by: make crossings ($(CROSS_CMD) --out build/crossings)"; \
+	  echo "Commit: $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ', with uncommitted changes')"; \
+	  echo; $(CROSS_CMD) --out build/crossings; } > runs/crossings.txt 2>&1; cat runs/crossings.txt
 
 # The whole IP with IREF open at typical: DONE must stay low (DR-6); about an hour of CPU.
 iref-open: build

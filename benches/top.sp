@@ -4,7 +4,7 @@
 *******************************************************************************
 * OVR presets the band code so that only the final count runs: the window opens 117 ns after
 * EN and DONE rises at ~842 ns, so the run ends at 860 ns.
-* The preset code: see the .param line below, and docs/review.md (DR-2) for where it comes from.
+* The preset code 1000 is the typical corner's code of the full search on transistors (DR-2).
 * Prints: done, f_lo_ghz, count, count_vs_lo = |count - f_LO x 40 ns|, power_mw, lo_vpk.
 * Fixed step 2.8 ps (trapezoidal), coarser than the 0.7 ps of the short frequency benches:
 * halving it moved f_LO by 0.041% at typical (4.8215 against 4.8235 GHz), within the 0.05%

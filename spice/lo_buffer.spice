@@ -8,7 +8,7 @@
 * Current: 24 x 100 uA = 2.4 mA nominal (budget 2.5 mA). At 2.0 mA the LO was 0.23-0.27 V a
 * side against the divider's 0.15 V need at ss/ff 5.8 GHz; 2.4 mA gives ~20% more (RV-4).
 * Load seen by the tank: ~40 fF coupling cap in series with the pair's gate, about 15-20 fF
-* per side (docs/notes-prescaler.md).
+* per side.
 * Junction areas: as/ad/ps/pd are left unset on purpose, so that the kit's sg13_lv_nmos
 * subcircuit computes them from w and ng.
 * Tail: ONE device with w and ng scaled by 24 from the NB unit (w=48u ng=24 l=0.5u:

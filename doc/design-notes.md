@@ -20,7 +20,7 @@ units' width (they were ten separate unit instances). Figures measured before th
    with two kit NMOS and ideal tank elements, not kept in the project), 390 cycles after settling,
    trapezoidal at 0.8 ps and 0.4 ps differed by 64 ppm (gear at 0.4 ps and 0.2 ps by 44 ppm), so
    trapezoidal meets the 100 ppm budget at twice gear's step; the project's own check of this is
-   the half-step run of the `core` bench (docs/review.md, DR-8); (b) the pair and the
+   the half-step run of the `core` bench (design review table, DR-8); (b) the pair and the
    core tail as one device each of ten units' width and fingers: the kit's mismatch model scales
    sigma(V_T) with 1/sqrt(W L m), so the replica-to-core ratio draws the same mismatch, with 27
    fewer transistors to simulate (the combined device also shares its inner diffusions, which lowered the
@@ -140,7 +140,7 @@ samples on every free core).
 ### Open, not met, not run
 
 (Written before integration. Every item not run below has since been run at all four corners;
-the current figures are in docs/review.md and the README's results table.)
+the current figures are in the design review table and the README's results table.)
 
 - Swing at ss_1p14V_85C is 0.892 V: above the 0.8 V limit, 8 mV under the 0.9 V budget. The pair
   is headroom-limited (drain 0.33-0.5 V at the peak while its gate is high); a smaller gate
