@@ -1,45 +1,322 @@
-# Review table
+=============================================
+shimmer-tank design review record
+=============================================
 
-The design review of the plan found twelve faults (DR-1 ... DR-12); a second review of the plan
-found two more cases (R2-1, R2-2). Each row names the test or run that shows its fix and that run's
-latest result. "Schematic" means simulated from the SPICE subcircuits with the kit's models, no
-layout (none is drawn yet). Runs named `signoff sim ...` were made while designing, one bench at
-one corner; the sign-off run of record is `signoff run signoff/vco.toml` through `.ci/run` on a
-clean clone of commit cff8618 (SIGNOFF OPEN), whose row figures equal the design runs' figures.
+1. Scope
+========
 
-## Design review of the plan
+This record holds every fault found by the design reviews of the plan and of the first whole
+circuit: the failing case, its severity, the fix or the reason for none, the test or run that
+covers it, and its latest result. Figures marked *schematic* come from the SPICE subcircuits with
+the kit's models; *extracted* means that ``vco_core`` was simulated from its drawn layout
+(Magic's capacitance extraction with parallel fingers merged, ``make layout``). Design runs are
+``signoff sim`` of one bench at the named corners while designing; the sign-off run of record is
+``signoff run`` on every configuration through ``.ci/run`` on a clean clone (section 4).
 
-| # | finding (short) | fix in the design | shown by | latest result |
-|---|---|---|---|---|
-| DR-1 | a replica on the DC gate bias copies only the DC state | MR1/MR2 gates on the pair's AC-coupled gates, CT/10 replica tail cap, REP decoupled (`spice/vco_core.spice`) | `core` vtail_gap_mv (core minus replica common source) at every corner; `vbias` at every corner | gap -2.1 mV (tt), +9.1 (ss_1p14V_85C), -44 (ss_1p14V_m40C), -35 (ff_1p26V_m40C), at VB 00; the core current stays 2.84-3.00 mA (`signoff sim signoff/vco.toml core --corner ...`, schematic). `vbias` at every corner: CI's sign-off run |
-| DR-2 | `top` cannot know the model's code | until the model exists, `top` presets the band code with OVR, and cal_count and cal_freq_model stay pending | `top` at every corner | preset 1000: the `core` bench reads 4.923 GHz there at tt; the full search on transistors (`make search`) counted 197 at 1000 in its first window, and had not finished when this table was written (runs/search_tt_1p20V_27C.txt). `top` at tt, preset 1000: done 1, f_LO 4.9204 GHz, count 197. The model-fed `top` is the third part |
-| DR-3 | the SAR error is one-sided (up to 85 MHz) | count c+1 too and keep the nearer code; the final count at that code (`rtl/vco_cal.sv`) | cocotb bench `tests/logic`: 4.90 GHz 3 MHz above and below a code, three DIV16 phases each, and the 4.92 GHz case | 19 passed, 0 failed (`make logic-test`); the residual (a wrong code by one count near the midpoint) is analysed in docs/design-notes.md |
-| DR-4 | the 1 mV seed dies before the core has gain | a 1 mV differential kick (50 uA in 10 ps) after EN rises, never an initial condition or trnoise | `startup` with the kick moved by +-5 ns | settle_ns 25 / 22.5 / 21 ns for a kick at 5 / 10 / 15 ns (tt, VB 00 and 11, schematic; development copies of `benches/startup.sp` with tk changed): it moves by 2.5 ns, not nothing, because a kick before the bias is up decays first; start-up grows from the kick, and every case is far inside 60 ns |
-| DR-5 | the IREF step also steps the gate bias | judge the 1 ns-averaged core current against its settled change; the ladder on its own filtered mirror leg; VB 00 and 11 | `iref_step` overshoot_pct | 0 % (tt), 0.50 % (ss_1p14V_85C), 0.44 % (ss_1p14V_m40C), 1.21 % (ff_1p26V_m40C) (`signoff sim signoff/vco.toml iref_step --corner ...`, schematic) |
-| DR-6 | no oscillation still raises DONE | DONE only after the final window's edges are acknowledged and, without OVR, a count within 196 +- 4; a bounded time-out | cocotb cases with no DIV16 edges and with DIV16 lost mid-search; `top` with IREF open (`make iref-open`) | cocotb: passed (`make logic-test`, 19 passed, 0 failed); IREF open at tt (`make iref-open`, schematic, 1.6 us): done 0, LOP 1.8 mV peak-to-peak (no oscillation), 59 uA from VDD |
-| DR-7 | pushing below the simulator's own error | two in-range supplies 60 mV apart, one fixed TMAX, 200 cycles a window, a null pair | `pushing` mhz_per_v and null_mhz_per_v | tt: -10.8 MHz/V (code 1111), +7.0 (0000); null pair -0.61 MHz/V (`signoff sim signoff/vco.toml pushing --corner tt_1p20V_27C`, schematic). Other corners: -45.1 (ss_1p14V_85C, over the 30 MHz/V budget, inside the 60 MHz/V limit), -19.6 (ss_1p14V_m40C), -7.9 MHz/V (ff_1p26V_m40C); null pairs -0.87, -0.42, -0.20 MHz/V. A first version, measuring from 35 ns while the frequency still settled, read a null pair of -11.8 MHz/V (docs/design-notes.md, Integration 5) |
-| DR-8 | integration error as large as the model's budget | one method (trapezoidal) and one fixed TMAX (0.7 ps, T/290 at 4.9 GHz) in every frequency bench | `core` at half TMAX (0.35 ps) | 4.9227 vs 4.9229 GHz at tt: about 40 ppm, at the 5-digit resolution of the printed crossing times (a development copy of `benches/core.sp` with TMAX 0.35 ps) |
-| DR-9 | swing blocked by current and headroom at ss_1p14V_85C | L = 2.0 nH; ladder stacked on a diode-connected lv NMOS so VBIAS tracks V_th | `core` swing_vpk at every corner | 1.028 V at ss_1p14V_85C (budget 0.9, limit 0.8); 1.47 (tt), 1.64 (ss_1p14V_m40C), 1.90 (ff_1p26V_m40C) |
-| DR-10 | CI time does not add up | short benches at `vco_tank` level, faults on short benches | CPU time of each bench (below) and CI's wall time | `.ci/run` on a clean clone of commit cff8618 (8 cores, one more long simulation beside it): 65 min wall, 404 CPU-min, against an aim of 30 min and a budget of 260 CPU-min: open. `top` (about an hour a corner, budget 15 min) sets the wall time; pushing (14.5 CPU-min a corner) and the 20 mismatch samples of `core` most of the rest |
-| DR-11 | the worst gate-bias headroom was never run | ss_1p14V_m40C takes res bcs (locked corner) | `vbias` and `startup` at ss_1p14V_m40C | at ss_1p14V_m40C: startup settle 24.5 ns, bias 26 ns; vbias change 0.83 % (2.838-2.862 mA) (`signoff sim signoff/vco.toml vbias startup --corner ss_1p14V_m40C`, schematic) |
-| DR-12 | the prescaler is exercised only at the final code | `top` prints count_vs_lo; a `prescaler` bench at 4.4 and 5.6 GHz at every corner, as the project's own row prescaler_divides | `prescaler` divides_ok; `top` count_vs_lo | divides_ok = 1 at all four corners (`signoff sim signoff/vco.toml prescaler --corner ...`, schematic); a divider with no clock free-runs at 12.6-13.7 GHz input-referred, far from a plausible count; `top` at tt: count 197 against f_LO x 40 ns = 196.8, count_vs_lo 0.19 |
+Corners: tt = tt_1p20V_27C, ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C.
+Crossings: ff 1.14 V 85 C; ss 1.26 V -40 C; ss with res bcs at 1.14 V 85 C; ff with res and cap
+wcs at 1.26 V -40 C.
 
-## Second review of the plan
+2. Findings
+===========
 
-| # | case (short) | status | shown by |
-|---|---|---|---|
-| R2-1 | the search is valid only with VTUNE at 0.6 V, and nothing says so | fixed in the pin table: VTUNE must be held at 0.6 V (synthesizer loop open) from EN rising until DONE; the datasheet, when written, carries the same line | README, pin table; datasheet is pending |
-| R2-2 | the core-current rows were judged only at VB 00, the highest gate bias | fixed in the bench: `core` now also runs VB 11 and prints as icore_ma the average farther from 3.0 mA, in the mismatch samples too; the design held | `core` icore_vb00_ma / icore_vb11_ma: 2.990 / 2.983 (tt), 2.987 / 2.931 (ss_1p14V_85C), 2.861 / 2.842 (ss_1p14V_m40C), 3.001 / 2.960 (ff_1p26V_m40C) mA |
+2.1 Review of the plan
+----------------------
 
-## CPU time of each bench at typical (one core)
+The first review read the specification and the plan before any circuit was drawn.
 
-| bench | CPU | budget | run |
-|---|---|---|---|
-| core | ~2 min (20 ns profile: 30 s; 80 ns a run) | 1.5 min | `signoff sim signoff/vco.toml core --corner tt_1p20V_27C`: over budget since it runs VB 11 too (R2-2) |
-| vbias | 43 s | 1.5 min | same form |
-| startup | 62 s | 1.5 min | same form |
-| iref_step | 59 s | 1.5 min | same form |
-| pushing | 870 s | 1.5 min | same form: over budget (two codes, 235 ns each at the fixed step) |
-| pnoise | 80 s | 1.5 min | same form |
-| prescaler | ~2.1 min | - | block design runs |
-| top | 57 min (20 ns profile: 62 s) | 15 min | `signoff sim` of `top` at tt, with seven other runs on the machine: over budget |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Latest result
+   * - DR-1
+     - Replica on the DC gate bias copies only the DC state; at VB 11, ss-40 the tail sinks
+       several times 3 mA
+     - Breaks a row
+     - Replica gates on the pair's AC-coupled gates, CT/10 replica tail cap, REP decoupled
+     - ``core`` vtail_gap_mv; ``vbias`` at every corner
+     - Gap +3.1 / +9.9 / -34.2 / -27.0 mV at tt / ss85 / ss-40 / ff (schematic); core current
+       within 2.86-3.01 mA
+   * - DR-2
+     - ``top`` cannot know the model's code
+     - Blocks a row
+     - ``top`` presets the typical code of the recorded full search until the model exists;
+       cal_count and cal_freq_model pending
+     - ``top`` at every corner
+     - Preset 1000 (full search on transistors, runs/search_tt_1p20V_27C.txt); the model-fed
+       ``top`` is the next part
+   * - DR-3
+     - SAR error one-sided (up to 85 MHz)
+     - Breaks a row
+     - Count c+1 and keep the nearer code
+     - cocotb bench, cases above and below a code
+     - ``make logic-test`` passed (16 tests)
+   * - DR-4
+     - The 1 mV seed decays before the core has gain
+     - Weak figure
+     - Differential PWL kick after EN rises
+     - ``startup`` with the kick moved by +-5 ns
+     - Settle 25 / 22.5 / 21 ns (first cut, schematic); the kick is unchanged since
+   * - DR-5
+     - The IREF step also steps the gate bias
+     - Weak figure
+     - 1 ns-averaged core current; ladder on its own filtered leg; VB 00 and 11
+     - ``iref_step`` overshoot_pct
+     - 0.29 / 0.20 / 0.09 / 0.03 % (schematic, operating-point start)
+   * - DR-6
+     - No oscillation still raises DONE
+     - DONE lies
+     - DONE only after the final window's edges are acknowledged; bounded time-out
+     - cocotb case with no DIV16; ``make iref-open``
+     - cocotb passed; IREF-open run of the first cut kept DONE low (not repeated)
+   * - DR-7
+     - Pushing below the simulator's own error
+     - Weak figure
+     - Two in-range supplies, one fixed TMAX, a null pair
+     - ``pushing`` null_mhz_per_v
+     - Null pair 1.17 / 0.00 / 0.00 / 1.05 MHz/V (extracted). At ss85 and ss-40 the two null
+       runs gave the same frequency to the printed digit, so there the null pair shows no
+       spread rather than a small one
+   * - DR-8
+     - Integration error as large as the model budget
+     - Weak figure
+     - Trapezoidal, fixed 0.7 ps in every block frequency bench
+     - ``core`` at half TMAX
+     - 40 ppm (first cut, development copy of the deck); not repeated
+   * - DR-9
+     - Swing blocked by current and headroom at ss85
+     - Breaks a row
+     - L = 2.0 nH; ladder on a diode-connected lv NMOS
+     - ``core`` swing_vpk
+     - 0.926 V at ss85 (schematic), 0.82-0.83 V in ``pushing``'s first window at ss85
+       (extracted, code 0000 at 1.14 V)
+   * - DR-10
+     - CI time does not add up
+     - Budget
+     - Short benches at vco_tank level, faults on short benches
+     - CPU ledger, section 3
+     - See RV-15
+   * - DR-11
+     - The worst gate-bias headroom was never run
+     - Breaks a row
+     - ss-40 takes res bcs (locked corner)
+     - ``vbias``, ``startup`` at ss-40
+     - Change 0.47 %, settle 35 ns (schematic)
+   * - DR-12
+     - Prescaler exercised only at the final code
+     - DONE lies
+     - ``top`` prints count_vs_lo; ``prescaler`` at the band's ends
+     - ``prescaler`` divides_ok at every corner and crossing
+     - 1 at the four corners and the four crossings (schematic prescaler; runs/crossings.txt)
+
+2.2 Second review of the plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Latest result
+   * - R2-1
+     - The search is valid only with VTUNE at 0.6 V, and nothing said so
+     - Misuse
+     - Pin table: VTUNE held at 0.6 V from EN rising until DONE
+     - README pin table; the datasheet is pending
+   * - R2-2
+     - Core-current rows judged only at VB 00
+     - Breaks a row
+     - ``core`` also runs VB 11 and prints the average farther from 3.0 mA
+     - Met at every corner; 20 mismatch samples 2.921-3.089 mA (schematic)
+
+2.3 Review of the first whole circuit
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Latest result
+   * - RV-1
+     - Pair V_DS 2.09 V at ff (1.6 V rating)
+     - Reliability, blocks release
+     - Three attempts recorded (design notes, section on corners); a regulated centre tap is
+       needed (RV-11) and comes after the specification stands
+     - ``stress_v`` in ``core``, ``vbias``, ``startup``, ``pushing``; rows device_voltage_*
+     - Not met: ``core`` 1.67 V at tt (extracted), 2.05 V at ff (schematic); ``startup``
+       2.38 V at ff (schematic). Pending with this figure
+   * - RV-2
+     - Bank off switches V_DG 1.77 V at tt
+     - Reliability
+     - Off-state pulls from inverters on VBIAS
+     - ``stress_v`` per device group
+     - Worst bank terminal pair 1.56 V at ff (schematic), inside 1.6 V
+   * - RV-3
+     - 4.90 GHz less than one code from code 1111 at ff
+     - Breaks a row
+     - Larger bank units and switches, fixed cap re-centred for the extracted core
+     - ``pushing`` f0000_ghz, f1111_ghz at every corner and crossing
+     - Extracted: at least 2.97 steps to spare (ff, code 1111: 4.753 GHz) and 4.2 steps
+       (ss85, code 0000: 5.108 GHz)
+   * - RV-4
+     - Prescaler stops dividing at ss, res bcs, 1.14 V, 85 C; LO drive marginal
+     - Breaks the main function
+     - Cross pair 8 um, tails 500 uA; LO buffer 2.4 mA; the crossing kept as rows in
+       signoff/crossings.toml
+     - ``prescaler`` at the crossings; ``make crossings``
+     - Divides at every corner and crossing; LO 0.24-0.30 V a side against a measured need of
+       0.15 V; 24 of 24 crossing rows met (runs/crossings.txt)
+   * - RV-5
+     - The 1 ns-averaged step hardly sees the loop
+     - Weak figure
+     - New figure ring_pct on period averages; startup prints the current peak
+     - ``ring``; ``startup`` icore_peak_ma
+     - ring_pct 1.25 / 0.26 / 1.05 / 3.60 % (extracted); peak 4.21 / 3.33 / 4.21 / 4.79 mA
+       (schematic)
+   * - RV-6
+     - A cut or stretched window is taken as valid
+     - DONE lies
+     - Next part (calibration logic)
+     - -
+     - Open, listed in signoff/pending
+   * - RV-7
+     - DONE's 196 +- 4 window allows 125 MHz
+     - DONE lies
+     - Next part
+     - -
+     - Open
+   * - RV-8
+     - No power-up state; OVR into several flops
+     - DONE lies
+     - Next part
+     - -
+     - Open
+   * - RV-9
+     - ``top`` 57 CPU-min a corner; full search ~4.5 CPU-h
+     - Budget
+     - Fixed 2.8 ps step (half-step run moved f_LO by 0.041 %), shorter wait before the first
+       window, counts reused
+     - Half-step pair; ``top`` CPU; ``make search``
+     - ``top`` 16.4 CPU-min at tt (budget 15, missed after two recorded attempts); the
+       full search is in runs/
+   * - RV-10
+     - Inner nets without wire loads; mismatch stand-in in a product netlist
+     - Weak figure
+     - Estimated loads until drawn, now the extraction; the divider kick moved to the benches
+     - ``core`` gate_ratio; benches' kick blocks
+     - Gate ratio 0.43 (tt, schematic) and 0.48 (tt, extracted); cml_div2 is symmetric
+   * - RV-11
+     - A passive centre-tap feed cannot hold both 1.6 V and the swing row
+     - Reliability
+     - Regulated centre tap, after the whole specification stands
+     - -
+     - Not built; device_voltage rows pending
+   * - RV-12
+     - An AC run at the DC point is not the oscillating loop
+     - Weak figure
+     - Both: ``ring`` while oscillating, ``loopgain`` before it
+     - ``ring``; ``loopgain``
+     - See RV-5; phase margin 71.8 / 78.0 / 68.9 / 66.3 deg at VB 00 and 96-132 deg at VB 11
+       (schematic, the last core before drawing)
+   * - RV-13
+     - ``stress_v`` missed its worst cases
+     - Reliability
+     - Printed in ``vbias``, ``startup`` and ``pushing`` over every device on TP/TN
+     - Four device_voltage rows
+     - See RV-1
+   * - RV-14
+     - With OVR, DONE skips its window
+     - DONE lies
+     - Next part
+     - -
+     - Open
+   * - RV-15
+     - CI ~290-320 CPU-min against 260
+     - Budget
+     - Short benches within 1.5 CPU-min, ``pushing`` 3, faults on short rows
+     - CPU ledger, section 3
+     - See section 3
+
+3. CPU ledger
+=============
+
+Each bench's CPU time for one run at tt on one core follows, measured while designing on the
+shared machine (``/usr/bin/time`` around ``signoff sim``). Runs per configuration are the
+corners times the benches, plus the 20 mismatch samples of ``core`` and each fault's reruns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU a run
+     - Budget
+     - Runs in CI
+   * - core
+     - 94 s (extracted)
+     - 90 s
+     - 4 + 20 samples + 4 for the circuit fault + 4 crossings
+   * - vbias
+     - 49 s (schematic)
+     - 90 s
+     - 4 + 4 crossings
+   * - startup
+     - 68 s (schematic)
+     - 90 s
+     - 4 + 4 crossings
+   * - iref_step
+     - 74 s (schematic)
+     - 90 s
+     - 4
+   * - pushing
+     - 170 s (extracted, average of eight corners)
+     - 180 s
+     - 4
+   * - ring
+     - 84 s (schematic)
+     - 90 s
+     - 4
+   * - loopgain
+     - 3 s
+     - 90 s
+     - 4
+   * - prescaler
+     - 74 s
+     - 120 s
+     - 4 + 4 crossings
+   * - pnoise
+     - 80 s (first cut)
+     - 90 s
+     - 4
+   * - core_alone
+     - about 15 s
+     - 90 s
+     - 4
+   * - top
+     - 986 s
+     - 900 s
+     - 4
+
+The sum is about 180 CPU-min for every configuration, against the ledger's 260. ``top`` misses
+its 15 min budget by 1.4 min after two recorded attempts (the fixed step, and the shorter wait
+and run); the profile found 27 % of its time in the d_cosim interface, whose rejected time points
+were not explained. The full search is outside CI (section 4).
+
+4. Runs of record
+=================
+
+The clean-clone run of ``.ci/run`` and the full search are recorded in the README's results
+table and in runs/.
