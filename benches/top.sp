@@ -4,7 +4,7 @@
 *******************************************************************************
 * OVR presets the band code so that only the final count runs: the window opens 117 ns after
 * EN and DONE rises at ~842 ns, so the run ends at 860 ns.
-* The preset code 1000 is the typical corner's code of the full search on transistors (DR-2).
+* The preset code 0111 is the code that the full search on transistors chose at typical (DR-2).
 * Prints: done, f_lo_ghz, count, count_vs_lo = |count - f_LO x 40 ns|, power_mw, lo_vpk.
 * Fixed step 2.8 ps (trapezoidal), coarser than the 0.7 ps of the short frequency benches:
 * halving it moved f_LO by 0.041% at typical (4.8215 against 4.8235 GHz), within the 0.05%
@@ -14,7 +14,7 @@
 .include spice/vco_analog.spice
 .include spice/vco_ip.spice
 
-.param ovr=1 code=8 iref_on=1
+.param ovr=1 code=7 iref_on=1
 
 * the logic's Icarus image (make build)
 .model m_vco_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/vco_cal.vvp"] delay=10p

@@ -49,7 +49,7 @@ The first review read the specification and the plan before any circuit was draw
      - ``top`` presets the typical code of the recorded full search until the model exists;
        cal_count and cal_freq_model pending
      - ``top`` at every corner
-     - Preset 1000 (full search on transistors, runs/search_tt_1p20V_27C.txt); the model-fed
+     - Preset 0111, the code of the full search on the drawn core at tt (4.887 GHz, count 196, DONE at 3.26 us, 73 CPU-min; runs/); the model-fed
        ``top`` is the next part
    * - DR-3
      - SAR error one-sided (up to 85 MHz)
