@@ -8,9 +8,11 @@ enters, so the mirrored core tail keeps 3.0 mA even when a low class-C gate bias
 triode. A 4-bit MIM bank and a SystemVerilog binary search, counting the LO divided by 16 against a
 50 MHz reference, put it within 100 MHz of 4.90 GHz.
 
-Status: first cut of the whole circuit, on transistors (schematics, no layout yet), with its
-calibration logic in the loop. What is met and what is open is in the results table and in
-`signoff/pending`.
+Status: the whole circuit on transistors, corners and crossings closed on the drawn core
+(`vco_core` laid out from the kit's PCells, DRC and LVS clean, every core bench simulated on its
+extraction), with its calibration logic in the loop. The behavioural model, the logic's repairs
+and flow, and the datasheet are the next part. What is met and what is open is in the results
+table and in `signoff/pending`.
 
 ## Block diagram
 
@@ -56,40 +58,43 @@ Files: one block a file under `spice/` (`vco_core`, `vco_bias`, `varactor`, `lo_
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits with the kit's models; no layout is
-drawn yet), simulated in ngspice with `signoff sim signoff/vco.toml BENCH --corner CORNER`, one
-bench at a time, while designing (the runs are listed in `docs/review.md`). The sign-off run of
-record is `signoff run signoff/vco.toml` through `.ci/run` on a clean clone of commit cff8618:
-**SIGNOFF OPEN** (every failing row is in `signoff/pending`); each of its row figures equals the
-figure below from the design runs, to the printed digit. Corners: tt = tt_1p20V_27C,
-ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C.
+The figures below come from `signoff sim signoff/vco.toml BENCH --corner ...` design runs, one
+bench at the four locked corners, on the commit that carries this table's circuit (f8b7b9b and
+after). "Extracted" means `vco_core` simulated from its drawn layout (Magic's capacitance
+extraction, parallel fingers merged; `make layout`) with every other block as its schematic;
+"schematic" means every block from its SPICE subcircuit. Corners: tt = tt_1p20V_27C,
+ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C. The sign-off run of record is
+`signoff run` on every configuration through `.ci/run` on a clean clone (section below).
 
-| row (limit) | tt | ss85 | ss-40 | ff | status |
-|---|---|---|---|---|---|
-| whole IP on transistors with its logic: DONE (`top`, preset 1000) | 1 | 1 | 1 | 1 | met (function_tt, function) |
-| LO frequency at 0.6 V, preset 1000 (4.80-5.00 GHz) | 4.920 | 4.723 | 4.742 | 5.147 | met at tt only: the preset is the typical code; the per-corner code comes with the model (pending) |
-| count against f_LO x 40 ns (`top` count_vs_lo) | 0.19 (count 197) | 0.07 (189) | 0.31 (190) | 0.13 (206) | within one count |
-| power (at most 18 mW, tt) | 8.82 | 7.84 | 7.93 | 9.68 | met |
-| core current, VB 00 and 11, the one farther from 3.0 (2.55-3.45 mA) | 2.984 | 2.931 | 2.842 | 2.960 | met |
-| core current, 20 fixed-seed mismatch samples at tt (2.55-3.45 mA) | 2.915-3.077 | | | | met |
-| core current change across VB 00-11 (at most 8 %) | 0.46 | 0.57 | 0.83 | 1.39 | met |
-| differential swing, peak (at least 0.8 V at ss85) | 1.47 | 1.03 | 1.64 | 1.90 | met |
-| amplitude settled after EN (at most 100 ns at ss-40) | 22.5 | 35.5 | 24.5 | 17.0 | met |
-| bias settled after EN (at most 100 ns) | 22.75 | 37.25 | 26.0 | 17.25 | met |
-| replica-loop overshoot after a +10 % IREF step (at most 20 %) | 0 | 0.50 | 0.44 | 1.21 | met |
-| supply pushing, worst of codes 0000 and 1111 (within +-60 MHz/V) | -10.8 | -45.1 | -19.6 | -7.9 | met |
-| phase noise at 1 MHz, Leeson estimate from tank loss and .noise (stretch: -108 dBc/Hz) | -118.3 | -115.0 | -121.1 | -120.9 | estimate, met |
-| prescaler divides by 16 at 4.4 and 5.6 GHz (project's own row) | 1 | 1 | 1 | 1 | met |
-| calibrated frequency from the model's search; the model's count | - | - | - | - | pending: the model is the third part |
-| model agreement; logic bench around the model, reset test, flow slack and routing | - | - | - | - | pending |
+| row (limit) | tt | ss85 | ss-40 | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| core current, VB 00 and 11, the one farther from 3.0 mA (2.55-3.45 mA) | 2.997 | 2.939 | 2.852 | 2.976 | extracted | met |
+| core current change across VB 00-11 (at most 8 %) | 0.40 | 0.52 | 0.24 | 1.24 | extracted | met |
+| differential swing, peak (at least 0.8 V at ss85) | 1.415 | 1.006 | 1.580 | 1.851 | extracted | met |
+| amplitude settled after EN (at most 100 ns at ss-40) | 28.5 | 40.5 | 32 | 19 | extracted | met |
+| bias settled after EN (at most 100 ns) | 28 | 40.5 | 32 | 19.25 | extracted | met |
+| replica-loop overshoot, +10 % IREF step (at most 20 %) | 0.23 | 0.06 | 0.27 | 6.30 | extracted | met |
+| supply pushing, worst of codes 0000 and 1111 (within +-60 MHz/V) | -25.2 | -46.2 | -46.1 | -36.7 | extracted | met |
+| phase noise at 1 MHz, Leeson estimate from tank loss and .noise (stretch -108 dBc/Hz) | -119.0 | -116.3 | -122.6 | -121.4 | extracted | estimate |
+| device voltage, largest terminal pair, `core` (project row, at most 1.6 V) | 1.70 | 1.45 | 1.77 | 2.05 | extracted | pending: regulated centre tap |
+| device voltage, largest terminal pair, `startup` (project row, at most 1.6 V) | 2.00 | 1.57 | 2.04 | 2.42 | extracted | pending: regulated centre tap |
+| replica-loop ringing, 1.5 % IREF step, period averages (project row, at most 20 %) | 1.25 | 0.26 | 1.05 | 3.60 | extracted | met |
+| replica-loop phase margin before oscillation (project row, at least 45 deg) | 74.7 | 80.7 | 71.6 | 69.4 | extracted | met |
+| prescaler divides by 16 at 4.4 and 5.6 GHz (project row) | 1 | 1 | 1 | 1 | schematic | met |
+| band: code 0000 / 1111 at 0.6 V (GHz) | 5.288 / 4.546 | 5.108 / 4.365 | 5.132 / 4.382 | 5.495 / 4.753 | extracted | 4.90 GHz at least 2.97 steps inside both ends |
+| whole IP: DONE, f_LO, power (`top`, preset 0111) | see the sign-off run | | | | extracted | function met; cal_freq_transistors pending (per-corner code from the model) |
+| calibrated frequency from the model's search; model agreement; logic bench, reset, flow | - | - | - | - | - | pending: next part |
 
-Also measured (tt unless named): LO amplitude 0.53 V peak differential at the external divider
-(0.49-0.54 V over the corners); band 5.307 GHz at code 0000 to 4.649 GHz at 1111 (tt), 5.105 to
-4.455 (ss85), 5.128 to 4.472 (ss-40), 5.539 to 4.870 GHz (ff) at 0.6 V (`pushing`, at its lower
-supply: 1.17, 1.14, 1.14 and 1.20 V); the whole IP with IREF
-open keeps DONE low (`make iref-open`). Open against the plan's budgets, inside the limits: `top`
-takes ~57 CPU-minutes a corner (budget 15), pushing reaches -45 MHz/V at ss85 (budget 30), and at
-ff 4.90 GHz lies less than one band step from the lowest code (budget: two to spare).
+In every bench the pair's drain-source voltage is what exceeds 1.6 V; in `core` the bank
+switches reach at most 1.50 V, the LO buffer's inputs 1.21 V, the replica 0.96 V, the varactor
+0.73 V and the tails 0.72 V. `vbias` reads 1.95 / 1.52 / 1.99 / 2.39 V.
+Mismatch (20 fixed seeds, schematic before drawing): core current 2.921-3.089 mA.
+The crossings (ff 1.14 V 85 C, ss 1.26 V -40 C, ss with res bcs at 1.14 V 85 C, ff with res and
+cap wcs at 1.26 V -40 C): 24 of 24 rows met, extracted (`make crossings`, runs/crossings.txt).
+
+The full search on transistors at typical (`make search`, extracted, runs/search_tt_1p20V_27C.txt)
+counted 193, 201, 197 and 196 at codes 1000, 0100, 0110 and 0111, reused the last count as the
+final one and raised DONE at 3.26 us on code 0111: count 196, f_LO 4.887 GHz, 9.47 mW, 73 CPU-min.
 
 ## Setting up and running
 
@@ -100,22 +105,29 @@ everything that failed is listed in `signoff/pending`). On a fresh machine of th
 
 ```
 bash .ci/run      # installs what the tests use (Python packages into build/venv), builds, runs make test
-make demo         # the whole IP with its logic at typical (about an hour of CPU): prints done, f_lo_ghz, count, power_mw
+make demo         # the whole IP with its logic at typical (about 16 CPU-minutes): prints done, f_lo_ghz, count, power_mw
 ```
 
-`make test` is the test command (what `.ci/run` calls): it builds the logic's Icarus image, runs the
-cocotb bench of the logic and the short tests of the project's own measurement code
-(`tests/test_scripts.py`: the Leeson estimate and the search record), then `signoff run signoff/vco.toml` over every corner and the mismatch
-samples (65 minutes on 8 cores: the whole-IP bench alone takes about an hour of CPU a corner).
+`make test` is the test command (what `.ci/run` calls): it builds the logic's Icarus image and
+the drawn core (`make layout`: GDS from `layout/vco_core.py`, Magic's extraction, parallel fingers
+merged by `layout/merge_extracted.py`), runs the cocotb bench of the logic, the short tests of
+the project's own scripts (`tests/`), the project's own latch-up and wide-metal rule script on the
+drawn core (`make rules`), then `signoff run` on every configuration in `signoff/`:
+`vco.toml` (every locked row, the project's rows, the mismatch samples and the circuit fault),
+`vco_core.toml` (the drawn core: DRC, LVS, extraction, one row on the core alone, the layout
+fault) and `crossings.toml` (the short benches at the crossings).
 Other targets: `make bench B=core CORNER=ss_1p14V_85C` (one bench at one corner while designing),
-`make logic-test`, `make search` (one full search on transistors at typical, recorded in `runs/`;
-hours of CPU), `make iref-open` (the whole IP with IREF open: DONE must stay low).
+`make logic-test`, `make layout`, `make rules`, `make crossings` (recorded in `runs/`),
+`make search` (one full search on transistors at typical, about 75 CPU-minutes, recorded in
+`runs/`), `make iref-open` (the whole IP with IREF open: DONE must stay low).
 
 ## Documents
 
-- `docs/review.md`: the review table (each fault found in the plan, the test that shows its fix,
-  and the latest result) and each bench's CPU time.
-- `docs/design-notes.md`: each block's design, what was run on it, and every design failure met,
+- `doc/design_review.rst`: every fault found by the reviews, its fix, the run that shows it and
+  its latest result, and the CPU ledger.
+- `doc/design-notes.md`: each block's design, what was run on it, and every design failure met,
   with cause and fix.
-- `runs/`: recorded longer runs.
+- `runs/`: recorded longer runs (the full search, the crossings).
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason.
+- `doc/vco_core_layout.png`: the drawn core (written by `layout/plot.py` from the GDS that
+  `make layout` builds).

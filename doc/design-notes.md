@@ -384,3 +384,55 @@ The flow's SDC needs three things:
 - DIV16 and REFCLK as asynchronous clock groups;
 - `cnt_div` → `count` as a false path: a quasi-static bus, read only after the handshake;
 - `en_async`, `ovr` and `band_in` as asynchronous or static inputs.
+
+## Corners, device voltages and the drawn core
+
+Figures here are from `signoff sim` design runs; "extracted" means the drawn `vco_core`.
+
+### Design failures met, cause and fix
+
+1. **The band had too little room for the bank's new off-state bias.** Returning the off
+   switches' pulls from VDD to VBIAS (RV-2) adds junction capacitance, and with 3.83 um units the
+   band left ~177 MHz between ss_1p14V_85C's code 0000 and ff_1p26V_m40C's code 1111 (AC map).
+   Fix: units 4.3 um and switches 1.25 times wider, fixed cap re-centred.
+2. **The drawn core ran 2.9 % slow.** The extraction adds ~33 fF across TP/TN (f at code 1000,
+   tt: 4.821 GHz schematic, 4.682 GHz extracted). Fix: the fixed cap from 284 to 251 fF
+   (12.93 um), so the band is centred on the drawn core: 4.90 GHz lies at least 2.97 steps inside
+   both ends at every locked corner and crossing (extracted `pushing`).
+3. **The extracted core cost 4.2 CPU-min a `core` run.** Magic writes one device a finger (about
+   170 PSP devices against the schematic's 20). Fix: `layout/merge_extracted.py` merges
+   parallel fingers with their junction areas summed, as the schematic draws them, and keeps every
+   extracted capacitor: 94 s a run.
+4. **Layout script, first DRC.** Via stacks left intermediate pads under the minimum metal area,
+   fractional slot positions fell off the 5 nm grid, the two gate-bias resistors' implants sat
+   0.28 um apart (0.31 needed), and a dummy's Metal1 stopped 0.08 um short of its tie. Fixes:
+   intermediate pads widened, coordinates snapped, resistors 4 um apart, dummy plates overlap
+   the tie. First LVS: the inverters' VBIAS bar touched their output strips, the well tie was
+   not joined to VBIAS, and the tail row was drawn with a wider unit gap than the floorplan
+   assumed, so the CSR riser missed its track. Each mended in the script.
+5. **A start-up from EN low was not settled when `iref_step` and `ring` stepped IREF** at
+   ss_1p14V_85C, VB 11 (the off bits' A/BN nodes charge from VBIAS at enable, so the bias settles
+   in ~45 ns there). Fix: both benches start from an operating point with EN high and kick the
+   tank at 0.5 ns; start-up stays the `startup` bench's.
+6. **The prescaler's second divider free-ran at ss, res bcs, 1.14 V, 85 C** (RV-4): its tail was
+   in triode (245 uA of 400) and its hold loop too weak with low load resistance. Fix: tails
+   500 uA and cross pair 8 um; LO buffer 2.4 mA for a swing of 0.24-0.30 V a side against the
+   divider's measured 0.15 V need at 5.8 GHz.
+7. **The whole IP at 0.7 ps cost 3.3 CPU-s a simulated ns.** A fixed 2.8 ps step moved f_LO by
+   0.041 % against 1.4 ps (`top` at tt: 4.8215 against 4.8235 GHz), inside the 0.05 % allowed;
+   the logic reuses the counts it already has, so the search needs no final window. `top` still
+   takes 16.4 CPU-min at tt (budget 15); 27 % of it is the d_cosim interface, whose rejected time
+   points were not explained.
+8. **A supply step inside one `pushing` run left a ~1 MHz frequency tail for 10 ns** (VTUNE's
+   1 kohm and 10 pF taking the varactor's charge). Fix: one operating-point run a supply and code.
+
+### Device voltages: three attempts on the pair
+
+The pair's V_DS stays above 1.6 V at tt, ss_1p14V_m40C and ff_1p26V_m40C (extracted `core`:
+1.70, 1.77, 2.05 V; `startup` 2.00 to 2.42 V, where the current's peak after EN overshoots the
+amplitude). At TP's peak V_DS(M1) equals the differential swing plus M2's trough voltage, so it
+cannot fall below the swing, and with a fixed 3 mA the swing follows the coil's Q by 1.84 from
+ss_1p14V_85C to ff_1p26V_m40C. Attempts: (1) gate coupling 150 fF: V_DS -24 mV, V_GD over 1.6 V,
+not kept; (2) bank bias from VBIAS: fixed the switches (1.50 V worst), not the pair; (3) shunt
+tank loss, by analysis: ff under 1.6 V would leave ~0.72 V at ss_1p14V_85C, below the swing row.
+The rows stay pending until the regulated centre tap (RV-11) is built.
