@@ -41,8 +41,8 @@ The first review read the specification and the plan before any circuit was draw
      - Breaks a row
      - Replica gates on the pair's AC-coupled gates, CT/10 replica tail cap, REP decoupled
      - ``core`` vtail_gap_mv; ``vbias`` at every corner
-     - Gap +3.1 / +9.9 / -34.2 / -27.0 mV at tt / ss85 / ss-40 / ff (schematic); core current
-       within 2.86-3.01 mA
+     - Gap -2.1 / +7.2 / -47.8 / -40.3 mV at tt / ss85 / ss-40 / ff (extracted); core current
+       2.85-3.00 mA
    * - DR-2
      - ``top`` cannot know the model's code
      - Blocks a row
@@ -68,7 +68,7 @@ The first review read the specification and the plan before any circuit was draw
      - Weak figure
      - 1 ns-averaged core current; ladder on its own filtered leg; VB 00 and 11
      - ``iref_step`` overshoot_pct
-     - 0.29 / 0.20 / 0.09 / 0.03 % (schematic, operating-point start)
+     - 0.23 / 0.06 / 0.27 / 6.30 % (extracted, operating-point start)
    * - DR-6
      - No oscillation still raises DONE
      - DONE lies
@@ -94,8 +94,7 @@ The first review read the specification and the plan before any circuit was draw
      - Breaks a row
      - L = 2.0 nH; ladder on a diode-connected lv NMOS
      - ``core`` swing_vpk
-     - 0.926 V at ss85 (schematic), 0.82-0.83 V in ``pushing``'s first window at ss85
-       (extracted, code 0000 at 1.14 V)
+     - 1.006 V at ss85 (extracted), 0.926 V (schematic)
    * - DR-10
      - CI time does not add up
      - Budget
@@ -107,7 +106,7 @@ The first review read the specification and the plan before any circuit was draw
      - Breaks a row
      - ss-40 takes res bcs (locked corner)
      - ``vbias``, ``startup`` at ss-40
-     - Change 0.47 %, settle 35 ns (schematic)
+     - Change 0.24 %, settle 32 ns (extracted)
    * - DR-12
      - Prescaler exercised only at the final code
      - DONE lies
@@ -157,14 +156,14 @@ The first review read the specification and the plan before any circuit was draw
      - Three attempts recorded (design notes, section on corners); a regulated centre tap is
        needed (RV-11) and comes after the specification stands
      - ``stress_v`` in ``core``, ``vbias``, ``startup``, ``pushing``; rows device_voltage_*
-     - Not met: ``core`` 1.67 V at tt (extracted), 2.05 V at ff (schematic); ``startup``
-       2.38 V at ff (schematic). Pending with this figure
+     - Not met: ``core`` 1.70 V at tt and 2.05 V at ff, ``startup`` 2.42 V at ff (extracted).
+       Pending with this figure
    * - RV-2
      - Bank off switches V_DG 1.77 V at tt
      - Reliability
      - Off-state pulls from inverters on VBIAS
      - ``stress_v`` per device group
-     - Worst bank terminal pair 1.56 V at ff (schematic), inside 1.6 V
+     - Worst bank terminal pair 1.50 V at ss-40 (extracted ``core``), inside 1.6 V
    * - RV-3
      - 4.90 GHz less than one code from code 1111 at ff
      - Breaks a row
@@ -185,8 +184,8 @@ The first review read the specification and the plan before any circuit was draw
      - Weak figure
      - New figure ring_pct on period averages; startup prints the current peak
      - ``ring``; ``startup`` icore_peak_ma
-     - ring_pct 1.25 / 0.26 / 1.05 / 3.60 % (extracted); peak 4.21 / 3.33 / 4.21 / 4.79 mA
-       (schematic)
+     - ring_pct 1.25 / 0.26 / 1.05 / 3.60 % (extracted); peak 4.52 / 3.56 / 4.38 / 4.87 mA
+       (extracted)
    * - RV-6
      - A cut or stretched window is taken as valid
      - DONE lies
@@ -230,8 +229,8 @@ The first review read the specification and the plan before any circuit was draw
      - Weak figure
      - Both: ``ring`` while oscillating, ``loopgain`` before it
      - ``ring``; ``loopgain``
-     - See RV-5; phase margin 71.8 / 78.0 / 68.9 / 66.3 deg at VB 00 and 96-132 deg at VB 11
-       (schematic, the last core before drawing)
+     - See RV-5; phase margin 74.7 / 80.7 / 71.6 / 69.4 deg, worst of VB 00 and 11
+       (extracted)
    * - RV-13
      - ``stress_v`` missed its worst cases
      - Reliability
