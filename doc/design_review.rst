@@ -317,5 +317,8 @@ were not explained. The full search is outside CI (section 4).
 4. Runs of record
 =================
 
-The clean-clone run of ``.ci/run`` and the full search are recorded in the README's results
-table and in runs/.
+``.ci/run`` on a clean clone of commit 6dda584 (8 cores, empty HOME, the shared folder beside
+it) took 32 min wall and 187 CPU-min (user time), against 45 min and 260 CPU-min:
+``signoff/crossings.toml`` SIGNOFF PASS, ``signoff/vco_core.toml`` SIGNOFF PASS, ``signoff/vco.toml``
+SIGNOFF OPEN with exactly the rows of signoff/pending failing, both planted faults caught. The
+full search on the drawn core took 73 CPU-min (runs/search_tt_1p20V_27C.txt), inside 2 CPU-h.

@@ -64,7 +64,12 @@ after). "Extracted" means `vco_core` simulated from its drawn layout (Magic's ca
 extraction, parallel fingers merged; `make layout`) with every other block as its schematic;
 "schematic" means every block from its SPICE subcircuit. Corners: tt = tt_1p20V_27C,
 ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C. The sign-off run of record is
-`signoff run` on every configuration through `.ci/run` on a clean clone (section below).
+`.ci/run` on a clean clone of commit 6dda584 with an empty HOME and the shared folder beside it
+(8 cores, 32 min wall, 187 CPU-min): `signoff/crossings.toml` SIGNOFF PASS, `signoff/vco_core.toml`
+SIGNOFF PASS (DRC 0, LVS match, the core-alone row, the layout fault caught), `signoff/vco.toml`
+SIGNOFF OPEN (every failing row is in `signoff/pending`; the circuit fault caught). The rows of
+`top`, the mismatch samples, and every row figure below that this run also printed come from it;
+signoff's own tables label these runs "schematic" because every block but `vco_core` is one.
 
 | row (limit) | tt | ss85 | ss-40 | ff | netlist | status |
 |---|---|---|---|---|---|---|
@@ -82,13 +87,16 @@ ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C. The sign-off run
 | replica-loop phase margin before oscillation (project row, at least 45 deg) | 74.7 | 80.7 | 71.6 | 69.4 | extracted | met |
 | prescaler divides by 16 at 4.4 and 5.6 GHz (project row) | 1 | 1 | 1 | 1 | schematic | met |
 | band: code 0000 / 1111 at 0.6 V (GHz) | 5.288 / 4.546 | 5.108 / 4.365 | 5.132 / 4.382 | 5.495 / 4.753 | extracted | 4.90 GHz at least 2.97 steps inside both ends |
-| whole IP: DONE, f_LO, power (`top`, preset 0111) | see the sign-off run | | | | extracted | function met; cal_freq_transistors pending (per-corner code from the model) |
+| whole IP: DONE (`top`, preset 0111) | 1 | 1 | 1 | 1 | extracted | met (function_tt, function) |
+| LO frequency at 0.6 V, preset 0111 (4.80-5.00 GHz) | 4.887 | 4.706 | 4.726 | 5.095 | extracted | met at tt; per-corner code from the model (pending) |
+| count against f_LO x 40 ns (`top` count_vs_lo) | 0.51 (196) | 0.23 (188) | 0.04 (189) | 0.79 (203) | extracted | within one count |
+| power (at most 18 mW, tt) | 9.47 | 8.33 | 8.48 | 10.49 | extracted | met |
+| core current, 20 fixed-seed mismatch samples at tt (2.55-3.45 mA) | 2.920-3.067 | | | | extracted | met |
 | calibrated frequency from the model's search; model agreement; logic bench, reset, flow | - | - | - | - | - | pending: next part |
 
 In every bench the pair's drain-source voltage is what exceeds 1.6 V; in `core` the bank
 switches reach at most 1.50 V, the LO buffer's inputs 1.21 V, the replica 0.96 V, the varactor
 0.73 V and the tails 0.72 V. `vbias` reads 1.95 / 1.52 / 1.99 / 2.39 V.
-Mismatch (20 fixed seeds, schematic before drawing): core current 2.921-3.089 mA.
 The crossings (ff 1.14 V 85 C, ss 1.26 V -40 C, ss with res bcs at 1.14 V 85 C, ff with res and
 cap wcs at 1.26 V -40 C): 24 of 24 rows met, extracted (`make crossings`, runs/crossings.txt).
 
