@@ -56,7 +56,7 @@ The first review read the specification and the plan before any circuit was draw
      - Breaks a row
      - Count c+1 and keep the nearer code
      - cocotb bench, cases above and below a code
-     - ``make logic-test`` passed (16 tests)
+     - ``make logic-test``: 16 cocotb tests, 19 cases, 0 failed
    * - DR-4
      - The 1 mV seed decays before the core has gain
      - Weak figure
@@ -178,7 +178,8 @@ The first review read the specification and the plan before any circuit was draw
        signoff/crossings.toml
      - ``prescaler`` at the crossings; ``make crossings``
      - Divides at every corner and crossing; LO 0.24-0.30 V a side against a measured need of
-       0.15 V; 24 of 24 crossing rows met (runs/crossings.txt)
+       0.15 V; every crossing row met (runs/crossings.txt; crossings.toml SIGNOFF PASS in the
+       sign-off run)
    * - RV-5
      - The 1 ns-averaged step hardly sees the loop
      - Weak figure

@@ -68,7 +68,8 @@ ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C, ff = ff_1p26V_m40C. The sign-off run
 (8 cores, 32 min wall, 187 CPU-min): `signoff/crossings.toml` SIGNOFF PASS, `signoff/vco_core.toml`
 SIGNOFF PASS (DRC 0, LVS match, the core-alone row, the layout fault caught), `signoff/vco.toml`
 SIGNOFF OPEN (every failing row is in `signoff/pending`; the circuit fault caught). The rows of
-`top`, the mismatch samples, and every row figure below that this run also printed come from it;
+`top`, the mismatch samples, and every figure below that this run also printed (the band ends
+from its `pushing`) come from it, and equal the design runs' to the printed digit;
 signoff's own tables label these runs "schematic" because every block but `vco_core` is one.
 
 | row (limit) | tt | ss85 | ss-40 | ff | netlist | status |
@@ -94,11 +95,13 @@ signoff's own tables label these runs "schematic" because every block but `vco_c
 | core current, 20 fixed-seed mismatch samples at tt (2.55-3.45 mA) | 2.920-3.067 | | | | extracted | met |
 | calibrated frequency from the model's search; model agreement; logic bench, reset, flow | - | - | - | - | - | pending: next part |
 
-In every bench the pair's drain-source voltage is what exceeds 1.6 V; in `core` the bank
-switches reach at most 1.50 V, the LO buffer's inputs 1.21 V, the replica 0.96 V, the varactor
-0.73 V and the tails 0.72 V. `vbias` reads 1.95 / 1.52 / 1.99 / 2.39 V.
+In every bench the pair's drain-source voltage is what exceeds 1.6 V; in `core`, over the four
+corners (the deck's echo line of each device group, same sign-off run), the bank switches reach
+at most 1.50 V, the LO buffer's inputs 1.21 V, the replica 0.96 V, the varactor 0.73 V and the
+tails 0.72 V. `vbias` reads 1.95 / 1.52 / 1.99 / 2.39 V.
 The crossings (ff 1.14 V 85 C, ss 1.26 V -40 C, ss with res bcs at 1.14 V 85 C, ff with res and
-cap wcs at 1.26 V -40 C): 24 of 24 rows met, extracted (`make crossings`, runs/crossings.txt).
+cap wcs at 1.26 V -40 C): every row of `signoff/crossings.toml` met at every crossing, extracted
+(`make crossings`, runs/crossings.txt; SIGNOFF PASS in the sign-off run).
 
 The full search on transistors at typical (`make search`, extracted, runs/search_tt_1p20V_27C.txt)
 counted 193, 201, 197 and 196 at codes 1000, 0100, 0110 and 0111, reused the last count as the

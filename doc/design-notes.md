@@ -393,10 +393,12 @@ Figures here are from `signoff sim` design runs; "extracted" means the drawn `vc
 
 1. **The band had too little room for the bank's new off-state bias.** Returning the off
    switches' pulls from VDD to VBIAS (RV-2) adds junction capacitance, and with 3.83 um units the
-   band left ~177 MHz between ss_1p14V_85C's code 0000 and ff_1p26V_m40C's code 1111 (AC map).
+   band left ~177 MHz between ss_1p14V_85C's code 0000 and ff_1p26V_m40C's code 1111 (an AC
+   band map from a scratch deck, not kept).
    Fix: units 4.3 um and switches 1.25 times wider, fixed cap re-centred.
 2. **The drawn core ran 2.9 % slow.** The extraction adds ~33 fF across TP/TN (f at code 1000,
-   tt: 4.821 GHz schematic, 4.682 GHz extracted). Fix: the fixed cap from 284 to 251 fF
+   tt: 4.821 GHz schematic, 4.682 GHz extracted; `signoff sim ... core --corner tt_1p20V_27C`
+   on the schematic and on a scratch configuration with the layout key). Fix: the fixed cap from 284 to 251 fF
    (12.93 um), so the band is centred on the drawn core: 4.90 GHz lies at least 2.97 steps inside
    both ends at every locked corner and crossing (extracted `pushing`).
 3. **The extracted core cost 4.2 CPU-min a `core` run.** Magic writes one device a finger (about
