@@ -11,7 +11,7 @@ CORNER     ?= tt_1p20V_27C
 RTL        := rtl/vco_cal.sv
 COSIM      := sim/vco_cal_cosim.sv
 
-.PHONY: all build layout layout-png rules crossings search iref-open script-test logic-image logic-test signoff demo search bench lock clean help
+.PHONY: all build layout layout-png rules crossings search fit-record startup-record logic-flow iref-open script-test logic-image logic-test signoff demo search bench lock clean help
 
 help:
 	@echo "make build       build what the benches need (the logic's Icarus image)"
@@ -22,6 +22,7 @@ help:
 	@echo "make demo        the whole circuit with its logic at typical (signoff sim, top)"
 	@echo "make bench B=core [CORNER=...]  one bench at one corner while designing"
 	@echo "make search      one full binary search on transistors at typical, recorded in runs/"
+	@echo "make fit-record  the model's fit at six corners, written to model/fit_record.json"
 
 all: build
 
@@ -91,6 +92,28 @@ crossings: build
 	{ echo "Short benches at the crossings, made by: make crossings ($(CROSS_CMD) --out build/crossings)"; \
 	  echo "Commit: $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ', with uncommitted changes')"; \
 	  echo; $(CROSS_CMD) --out build/crossings; } > runs/crossings.txt 2>&1; cat runs/crossings.txt
+
+# The model's fit record, read by the logic's bench (fsm_bench): the model bench at both ends of
+# the temperature range for each process (model/record.toml), about 45 CPU-min.
+RECORD_CMD := signoff sim model/record.toml model --samples 0 -j 3 --out build/record
+fit-record: build
+	$(RECORD_CMD)
+	$(PYTHON) model/record.py build/record "make fit-record ($(RECORD_CMD))" > build/fit_record.json
+	mv build/fit_record.json model/fit_record.json
+
+# Start-up of amplitude and core current at the start-up row's corner, for the datasheet.
+STARTUP_CORNER := ss_1p14V_m40C
+STARTUP_CMD := signoff sim $(CONFIG) startup --corner $(STARTUP_CORNER) --samples 0 --out build/startup
+# signoff sim exits non-zero on a missed row (device_voltage_startup is pending); the record
+# script fails by itself when the run left no data.
+startup-record: build
+	-$(STARTUP_CMD)
+	$(PYTHON) scripts/startup_record.py build/startup/spec/startup/$(STARTUP_CORNER) \
+	  "make startup-record ($(STARTUP_CMD))" > runs/startup_$(STARTUP_CORNER).txt
+
+# The logic through the stock OpenROAD flow, slow and fast corners; about 5 CPU-min.
+logic-flow:
+	$(PYTHON) benches/fsm_flow.py
 
 # The whole IP with IREF open at typical: DONE must stay low (DR-6); about an hour of CPU.
 iref-open: build

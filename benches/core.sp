@@ -1,23 +1,11 @@
 core: vco_tank oscillating at code 1000, VTUNE 0.6 V, VB 00 then VB 11 - core current, swing, frequency, tail gap, device voltages
-* Prints icore_ma: of the cycle-averaged core current at VB 00 (18-27 ns) and at VB 11 (34-41 ns,
-* after VB1:VB0 steps to 11 at 27 ns), the one farther from 3.0 mA, so that the icore rows and
-* their mismatch samples hold the lowest gate bias too, where the tail is nearest triode (also
-* icore_vb00_ma and icore_vb11_ma). At VB 00: swing_vpk (peak differential TP-TN), f_ghz (zero
-* crossings of TP-TN over 40 cycles), vtail_gap_mv (core minus replica common source, averaged;
-* design review DR-1), gate_ratio (peak-to-peak GP over peak-to-peak TN, the gate coupling
-* ratio); vtail_gap_vb11_mv the same at VB 11.
-* stress_v: the largest |V_DS|, |V_GD| and |V_GS| over the whole run (VB 00 and 11) of every
-* device on TP/TN and in the tails: pair, replica, tails, bank switches, varactor, LO buffer
-* input pair (RV-1, RV-13); an echo line names the device and terminal pair that gave it.
-* Core current: the coil's centre tap is the only DC path into the pair's drains (TP/TN), so the
-* core current is the sum of the two half-coil branch currents.
-* Every input through a real source: CMOS pins 50 ohm / 100 ps edges; IREF 300 uA sunk by the
-* bench; VTUNE through 1 kohm + 10 pF. LOP/LON load: an external cml_div2 (the bench's divider)
-* and a second cml_div2 standing for the prescaler's first stage, both fed NB from vco_tank.
-* Start: an operating point with EN high (en0=1), so the bias is up at t = 0, and the kick at
-* 0.5 ns (DR-4: a 50 uA differential current step in 10 ps, ~1 mV of ringing); the amplitude
-* has settled within 2% by 18 ns at every corner (checked in the deck). The run is 41 ns long,
-* inside the 1.5 CPU-min budget (RV-15); start-up from EN low is the startup bench's.
+*******************************************************************************
+* core.sp  tank at code 1000: current, swing, frequency, stress
+*******************************************************************************
+* Start from an operating point with EN high (en0=1), so the bias is up at t = 0, and the kick
+* at 0.5 ns (DR-4). The amplitude has settled within 2% by 18 ns at every corner (checked
+* below). The run is 41 ns long, inside the 1.5 CPU-min budget (RV-15); start-up from EN low
+* is the startup bench's.
 * One method and one fixed TMAX for every frequency bench (DR-8): trapezoidal, 0.7 ps.
 .include spice/vco_tank.spice
 
@@ -25,7 +13,8 @@ core: vco_tank oscillating at code 1000, VTUNE 0.6 V, VB 00 then VB 11 - core cu
 
 VDD vdd 0 {vdd}
 
-*==== VB1:VB0 = 00 until 27 ns, then 11 ==========================================
+*==== VB1:VB0 = 00 until 27 ns, then 11 =======================================
+* VB 11 is the lowest gate bias, where the tail is nearest triode
 Vvb0 vb0_s 0 PWL(0 0 27n 0 {27n+tedge} {vdd})
 Rvb0 vb0_s vb0 50
 Vvb1 vb1_s 0 PWL(0 0 27n 0 {27n+tedge} {vdd})
@@ -41,11 +30,12 @@ Iiref iref 0 300u
 .control
 run
 let vd = v(tp) - v(tn)
-* core current: into TP through one half-coil, into TN through the other
+* core current: into TP through one half-coil, into TN through the other (the centre tap is
+* the only DC path into the pair's drains)
 let icore = i(l.xtank.xcoil.ln) - i(l.xtank.xcoil.lp)
 let gap = v(xtank.xcore.cs) - v(xtank.xcore.csr)
 
-*==== sentinels: a failed measure keeps them, and then nothing is printed =======
+*==== sentinels: a failed measure keeps them, and then nothing is printed =====
 let t1 = -1
 let t2 = -1
 let ic = -1
@@ -75,7 +65,8 @@ meas tran ic11 avg icore from=34n to=41n
 meas tran gp11 avg gap from=34n to=41n
 meas tran a11 max vd from=34n to=41n
 
-*==== device voltages over the whole run ========================================
+*==== device voltages over the whole run ======================================
+* every device on TP/TN and in the tails, VB 00 and 11 (RV-1, RV-13)
 define vpk(x, y) vecmax(abs(x - y))
 let vz = 0*time
 let st = vector(38)
@@ -146,6 +137,10 @@ else
   let vtail_gap_mv = gp*1e3
   let gate_ratio = (gpx - gpn)/(tnx - tnn)
   let stress_v = sv
+  * icore_ma is the VB 00 (18-27 ns) or VB 11 (34-41 ns) average farther from 3.0 mA, so the
+  * icore rows and their mismatch samples hold the lowest gate bias too. At VB 00, swing_vpk is
+  * the peak of TP-TN, f_ghz from 40 zero crossings, vtail_gap_mv the core minus the replica
+  * common source (DR-1), gate_ratio the peak-to-peak of GP over that of TN.
   echo "icore_ma = $&icore_ma"
   echo "swing_vpk = $&swing_vpk"
   echo "f_ghz = $&f_ghz"

@@ -2,11 +2,12 @@
 # =============================================================================================
 # fsm_bench.py  the logic's cocotb bench around band tables
 # =============================================================================================
-"""Usage: python3 benches/fsm_bench.py [BANDS_JSON]   (default build/fsm_bench/bands.json)
+"""Usage: python3 benches/fsm_bench.py [BANDS_JSON]
 
 Runs tests/logic/test_fsm_bench.py on Icarus, in one simulation for every case, in $SIGNOFF_DIR
-(or build/fsm_bench), and prints its case lines and failures = N. Exits non-zero when the
-simulation fails or its failures line, or a case line, is missing."""
+(or build/fsm_bench), and prints its case lines and failures = N. Without an argument the band
+tables come from the behavioural model's fit record (model/bands.py on model/fit_record.json).
+Exits non-zero when the simulation fails or its failures line, or a case line, is missing."""
 
 import json
 import os
@@ -20,13 +21,23 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main():
-    bands = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "fsm_bench" / "bands.json")
-    bands = (bands if bands.is_absolute() else Path.cwd() / bands).resolve()
-    if not bands.is_file():
-        sys.exit(f"fsm_bench: no band file {bands}")
-    cases = [c["name"] for c in json.loads(bands.read_text())["cases"]]
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "fsm_bench").resolve()
     out.mkdir(parents=True, exist_ok=True)
+    if len(sys.argv) > 1:
+        bands = Path(sys.argv[1])
+        bands = (bands if bands.is_absolute() else Path.cwd() / bands).resolve()
+    else:
+        bands = out / "bands.json"
+        made = subprocess.run([sys.executable, str(ROOT / "model" / "bands.py")],
+                              capture_output=True, text=True)
+        if made.returncode != 0:
+            sys.exit(f"fsm_bench: model/bands.py failed: {made.stderr.strip()}")
+        bands.write_text(made.stdout)
+    if not bands.is_file():
+        sys.exit(f"fsm_bench: no band file {bands}")
+    data = json.loads(bands.read_text())
+    cases = [c["name"] for c in data["cases"]]
+    print(f"fsm_bench: band tables from {data.get('source', bands)}")
 
     # cocotb from PATH, else from the interpreter's environment or the CI's build/venv
     env = dict(os.environ)

@@ -1,20 +1,9 @@
 iref_step: vco_tank oscillating, +10% step of IREF with a 1 ns edge - replica-loop stability
-* IREF steps 300 -> 330 uA from 35 to 36 ns, at VB 00 and VB 11 (two runs by alterparam).
-* overshoot_pct: peak of the 1 ns-averaged core current after the step (sampled every 0.1 ns over
-* 36-70 ns) above the settled band, as a share of the settled change (average 70-85 ns minus
-* average 22-35 ns); 0 when the response does not overshoot. Worse of the two.
-* The settled band: a 1 ns window holds ~4.9 oscillation cycles, so the 1 ns average of the
-* pulsed core current ripples by about +-2% (+-65 uA) even when settled, which is +-20% of the
-* 10% step. The peak is therefore judged against the highest 1 ns average of the settled window
-* (71-85 ns, same sampling), not against its mean: what exceeds that band is the loop's own
-* overshoot (notes, failure 5).
-* The ladder moves with IREF too (DR-5): the settled change is about +10% by design.
-* Start: an operating point with EN high and the kick at 0.5 ns, so the core has settled well
-* before the step at every corner (from EN low, ss_1p14V_85C at VB 11 took ~45 ns).
-* Every input through a real source: CMOS pins 50 ohm / 100 ps edges; IREF
-* sunk by the bench; VTUNE 0.6 V through 1 kohm + 10 pF; code 1000. LOP/LON load: an external
-* cml_div2 and a second one standing for the prescaler's first stage, both fed NB from vco_tank.
-* Core current = the coil's current (the only DC path into the pair's drains, see vco_tank).
+*******************************************************************************
+* iref_step.sp  replica-loop overshoot after a 10% IREF step
+*******************************************************************************
+* Start from an operating point with EN high and the kick at 0.5 ns, so the core has settled
+* well before the step at every corner (from EN low, ss_1p14V_85C at VB 11 took ~45 ns).
 * No frequency is measured here, so the step is the simulator's own, capped at 5 ps (the
 * envelope's peak error at 5 ps is < 0.3%); vectors are put on a 5 ps grid by linearize.
 .param ten=0.1n en0=1 tedge=100p tk=0.5n vbsel=0 code=8
@@ -26,7 +15,9 @@ Vvb0 vb0_s 0 {vbsel*vdd}
 Rvb0 vb0_s vb0 50
 Vvb1 vb1_s 0 {vbsel*vdd}
 Rvb1 vb1_s vb1 50
-* IREF: 300 uA sunk out of the pin, +10% with a 1 ns edge at 35 ns; 1 Mohm and 1 pF of pad
+* IREF: 300 uA sunk out of the pin, +10% (300 -> 330 uA) with a 1 ns edge at 35 ns; 1 Mohm
+* and 1 pF of pad. The ladder moves with IREF too (DR-5): the settled change is about +10% by
+* design.
 Iiref iref 0 PWL(0 300u 35n 300u 36n 330u)
 
 .include benches/vco_tank_stimulus.inc
@@ -63,7 +54,11 @@ foreach sel 0 1
       end
       let m = m + 1
     end
-    * the settled band's top: highest 1 ns average ending in 71-85 ns
+    * the settled band's top: highest 1 ns average ending in 71-85 ns. A 1 ns window holds
+    * ~4.9 oscillation cycles, so the 1 ns average of the pulsed core current ripples by about
+    * +-2% (+-65 uA) even when settled, which is +-20% of the 10% step. The peak is therefore
+    * judged against this band, not against the settled mean, and what exceeds it is the
+    * loop's own overshoot (notes, failure 5).
     let pkset = -1
     let m = 0
     while m lt 141
@@ -78,6 +73,8 @@ foreach sel 0 1
     let dset = i1 - i0
     * a settled change of +5..+15% of the current and an oscillating core, else the run fails
     if (dset gt 0.05*i0) & (dset lt 0.15*i0) & (amp gt 0.2)
+      * overshoot as a share of the settled change (average 70-85 ns minus 22-35 ns), 0 when
+      * the response does not overshoot
       let os = (pk - pkset)/dset*100
       if os lt 0
         let os = 0
@@ -94,6 +91,7 @@ foreach sel 0 1
     echo "iref_step vbsel $sel: run incomplete"
   end
 end
+* overshoot_pct: the worse of VB 00 and 11
 if nok eq 2
   let overshoot_pct = os_worst
   echo "overshoot_pct = $&overshoot_pct"

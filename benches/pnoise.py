@@ -1,23 +1,11 @@
 #!/usr/bin/env python3
-"""pnoise: a Leeson estimate of the VCO's phase noise at 1 MHz offset, from tank loss and .noise.
-
-ngspice has no periodic noise analysis, and its devices are silent in transient, so this is an
-estimate, and it says so in what it prints. At the corner that signoff sets (SIGNOFF_* and its
-header and netlist):
-
-1. A transient of vco_tank at code 1000, VTUNE 0.6 V, VB 00 (the core bench's stimulus) gives
-   the oscillation frequency f0 and the differential amplitude V0 (peak).
-2. The coil alone, in an AC run at f0, gives its loss: Z = Rs + jX, Q = X/Rs and the parallel
-   loss resistance Rp = |Z|^2/Rs, at the corner's temperature.
-3. A .noise run of vco_tank at its operating point (EN high, no oscillation), with a 1 A AC
-   current source across TP-TN as the input, gives the input-referred noise current S_i
-   (A^2/Hz) across the tank at f0: the coil, the pair, the tail, the bias, the varactor, the
-   bank switches, all at their DC operating point. In class C the pair conducts only near the
-   swing's peaks, so this over-counts the pair's share; flicker upconversion is not modelled.
-4. Leeson (the 1/f^2 region): L(df) = 10 log10( S_i Rp^2 / V0^2 * (f0 / (2 Q df))^2 ).
-
-Prints l1m_dbc_hz (the estimate), and its parts: f0_ghz, v0_vpk, coil_q, rp_ohm, si_pa2_hz,
-noise_factor (S_i / (4kT/Rp)). Exits non-zero when any simulation or measurement fails.
+###############################################################################
+# pnoise.py  Leeson phase-noise estimate from tank loss and .noise
+###############################################################################
+"""Phase noise at 1 MHz offset, estimated: ngspice has no periodic noise analysis and its
+devices are silent in transient, so the figure is a Leeson estimate, and it says so in what it
+prints. Runs at the corner that signoff sets (SIGNOFF_* with its header and netlist), and exits
+non-zero when any simulation or measurement fails.
 """
 import math
 import os
@@ -86,7 +74,8 @@ def main():
               ".include spice/vco_tank.spice\n.param ten=2n en0=EN0 tedge=100p tk=10n code=8\n"
               "VDD vdd 0 {vdd}\nVvb0 vb0 0 0\nVvb1 vb1 0 0\nIiref iref 0 300u\n"
               ".include benches/vco_tank_stimulus.inc\n")
-    # 1. f0 and V0 from a transient (fixed TMAX, as every frequency bench)
+    # 1. f0 and V0 (peak differential) from a transient of vco_tank at code 1000, VTUNE 0.6 V,
+    # VB 00 (the core bench's stimulus), fixed TMAX as in every frequency bench
     log = run(folder, "osc", "pnoise osc\n" + common.replace("EN0", "0") + """
 .save v(tp) v(tn)
 .tran 0.7p 48n 0 0.7p
@@ -109,8 +98,13 @@ end
 .end
 """)
     f0, v0 = figure(log, "f0"), figure(log, "v0")
-    # 2. the coil's loss at f0; 3. the input-referred noise current across the tank at f0
-    # EN high at the operating point; the kick's PWL is zero there and has no AC part
+    # 2. the coil alone in an AC run at f0: Z = Rs + jX, Q = X/Rs and the parallel loss
+    # resistance Rp = |Z|^2/Rs, at the corner's temperature
+    # 3. a .noise run of vco_tank at its operating point (EN high, no oscillation), a 1 A AC
+    # current across TP-TN as the input: the input-referred noise current S_i (A^2/Hz) across
+    # the tank at f0, from every device at its DC operating point. In class C the pair conducts
+    # only near the swing's peaks, so this over-counts the pair's share; flicker upconversion
+    # is not modelled. The kick's PWL is zero at the operating point and has no AC part.
     log = run(folder, "noise", "pnoise noise\n" + common.replace("EN0", "1") + f"""
 Xcl ca cb 0 coil
 Icl cb ca dc 0 ac 1
@@ -134,6 +128,7 @@ echo "si = $&si"
     q = zi / zr
     rp = (zr ** 2 + zi ** 2) / zr
     kt4 = 4 * K_B * (temp + 273.15) / rp
+    # 4. Leeson, 1/f^2 region; noise_factor is S_i / (4kT/Rp)
     l1m = leeson_dbc_hz(si, rp, v0, f0, q, 1e6)
     print("note: Leeson estimate from tank loss and .noise at the DC operating point, not a "
           "periodic noise analysis")

@@ -1,30 +1,15 @@
 pushing: vco_tank frequency against its supply, codes 0000 and 1111 - supply pushing, band ends, device voltages
-* Two supplies 60 mV apart inside 1.14-1.26 V (DR-7): vlo = min(max(vdd - 30 mV, 1.14), 1.20),
-* vhi = vlo + 60 mV (1.17/1.23 V at 1.20 V, 1.14/1.20 V at 1.14 V, 1.20/1.26 V at 1.26 V).
-* Five short runs (alterparam), each from an operating point with EN high at its own supply, so
-* that no node has to settle after a supply step (a step left a ~15 ns tail of ~1 MHz):
-*   code 0000 at vlo; code 0000 at vlo with the kick 0.1003 ns later (the null pair: the
-*   waveform moves against the fixed time grid, so the two runs differ in their numerics);
-*   code 0000 at vhi; code 1111 at vlo; code 1111 at vhi.
-* The kick (DR-4, 50 uA in 10 ps) comes at 0.5 ns. The frequency is taken from 24 cycles of
-* TP-TN (zero crossings, rise to rise) once the amplitude has settled: from 10 ns, or later in
-* 1.5 ns steps (the run is halted and resumed) until two successive 1.5 ns peaks agree within
-* 1%; code 1111 at ss_1p14V_85C takes ~30 ns to grow from the kick. The first run of each code
-* sets the window, and its other runs use the same one. The frequency still drifts by ~0.1 MHz
-* in 4 ns there (VTUNE's 1 kohm + 10 pF settling after the varactor's charge moves with the
-* amplitude), alike in every run of a code, so it cancels in each difference; the band ends
-* read up to ~1 MHz above the settled frequency.
-* null_mhz_per_v = (f2 - f1) / 60 mV of the two runs at the same supply and code: the
-* simulator's own spread, which must stay far below the pushing it measures (DR-7).
-* mhz_per_v: (f(vhi) - f(vlo)) / (vhi - vlo), the code of larger magnitude, with its sign.
-* f0000_ghz, f1111_ghz: each code's frequency at the corner's own supply, interpolated between
-* vlo and vhi (exact at 1.14 and 1.26 V), to show the band's ends (RV-3).
-* stress_v: the largest |V_DS|, |V_GD| and |V_GS| over the five runs of every device on TP/TN
-* and in the tails (RV-1, RV-13); an echo line names the device and terminal pair.
+*******************************************************************************
+* pushing.sp  supply pushing and band ends, codes 0000 and 1111
+*******************************************************************************
+* Every run starts from an operating point with EN high at its own supply, so that no node has
+* to settle after a supply step (a step left a ~15 ns tail of ~1 MHz).
 * One method and one fixed TMAX for every frequency bench (DR-8): trapezoidal, 0.7 ps.
 .include spice/vco_tank.spice
 
 .param ten=0.1n en0=1 tedge=100p tk=0.5n code=0 sel=0
+* two supplies 60 mV apart inside 1.14-1.26 V (DR-7): 1.17/1.23 V at 1.20 V, 1.14/1.20 V at
+* 1.14 V, 1.20/1.26 V at 1.26 V
 .param vlo={min(max(vdd-0.03, 1.14), 1.20)}
 
 VDD vdd 0 {vlo+0.06*sel}
@@ -42,7 +27,10 @@ Iiref iref 0 300u
 .control
 define vpk(x, y) vecmax(abs(x - y))
 
-*==== runs: code, supply (0 vlo, 1 vhi), kick time ===============================
+*==== runs: code, supply (0 vlo, 1 vhi), kick time ============================
+* code 0000 at vlo, then again with the kick 0.1003 ns later (the null pair: the waveform
+* moves against the fixed time grid, so the two runs differ in their numerics), code 0000 at
+* vhi, code 1111 at vlo and at vhi
 let rcode = 0*vector(5)
 let rsel = 0*vector(5)
 let rtk = 0*vector(5)
@@ -53,7 +41,7 @@ let rsel[4] = 1
 let rtk = rtk + 0.5e-9
 let rtk[1] = 0.6003e-9
 
-*==== sentinels: a failed measure keeps them, and then nothing is printed =======
+*==== sentinels: a failed measure keeps them, and then nothing is printed =====
 let fr = 0*vector(5) - 1
 let vs = 0*vector(5) - 1
 let vnom = -1
@@ -77,7 +65,12 @@ while r lt 5
   alterparam tk = $&kk
   reset
   if (r eq 0) | (r eq 3)
-    * first run of a code: halt at 10 ns, then every 1.5 ns until the amplitude has settled
+    * first run of a code: halt at 10 ns, then every 1.5 ns until two successive 1.5 ns peaks
+    * agree within 1 percent (code 1111 at ss_1p14V_85C takes ~30 ns to grow from the kick).
+    * The other run of the code uses the same window. The frequency still drifts by ~0.1 MHz in
+    * 4 ns there (VTUNE settling after the varactor's charge moves with the amplitude), alike in
+    * every run of a code, so it cancels in each difference, and the band ends read up to
+    * ~1 MHz above the settled frequency.
     stop when time > 10n
     tran 0.7p 60n 0 0.7p
     let tw = -1
@@ -114,6 +107,7 @@ while r lt 5
     let tend = tw + 5.8e-9
     tran 0.7p $&tend 0 0.7p
   end
+  * frequency from 24 cycles of TP-TN, rising zero crossings
   let vd = v(tp) - v(tn)
   let t1 = -1
   let t2 = -1
@@ -133,7 +127,7 @@ while r lt 5
   let fcur = fr[r]
   echo "pushing run $&r: code $&cc, supply $&vsup V, window from $&tw s, f $&fcur Hz, amplitude $&amp V"
 
-  * device voltages over this run
+  * device voltages over this run, every device on TP/TN and in the tails (RV-1, RV-13)
   let vz = 0*time
   let st = vector(38)
   let st[0] = vpk(v(tp), v(xtank.xcore.cs))
@@ -197,12 +191,16 @@ else
   let dv15 = vs[4] - vs[3]
   let p0 = (fr[2] - fr[0])/dv0/1e6
   let p15 = (fr[4] - fr[3])/dv15/1e6
+  * mhz_per_v: the code of larger magnitude, with its sign
   let pw = p0
   if abs(p15) gt abs(p0)
     let pw = p15
   end
+  * null_mhz_per_v: the simulator's own spread, two runs at the same supply and code, which
+  * must stay far below the pushing it measures (DR-7)
   let null_mhz_per_v = (fr[1] - fr[0])/0.06/1e6
-  * each code at the corner's own supply
+  * each code at the corner's own supply, interpolated between vlo and vhi (exact at 1.14 and
+  * 1.26 V), for the band's ends (RV-3)
   let f0000_ghz = (fr[0] + (vnom - vs[0])/dv0*(fr[2] - fr[0]))/1e9
   let f1111_ghz = (fr[3] + (vnom - vs[3])/dv15*(fr[4] - fr[3]))/1e9
   let stress_v = stress_worst

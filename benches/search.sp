@@ -5,13 +5,11 @@ search: one full binary search of the whole IP (vco_ip) on transistors, EN to DO
 * OVR low: the logic starts at 1000, keeps a bit while the count is above 196, and keeps the
 * nearer of c and c+1 with the counts it already took there: four windows, five when c = 0000.
 * About 3.3 us of simulated time and about 75 minutes of CPU: a recorded run (make search),
-* never a sign-off row. The logic logs each counting window
-* ("vco_cal: ...") from the simulation wrapper sim/vco_cal_cosim.sv.
-* Prints: done, done_ns, band (the final code), count, f_lo_ghz and power_mw over 20-140 ns
-* after DONE, at the final code.
+* never a sign-off row. The logic logs each counting window ("vco_cal: ...") from the
+* simulation wrapper sim/vco_cal_cosim.sv.
 * Fixed step 2.8 ps, the same as top: halving it moved top's f_LO by 0.041% at typical.
-* The run stops 150 ns after DONE, or at 4.3 us, past the
-* longest search (five windows, DONE at ~4.1 us).
+* The run stops 150 ns after DONE, or at 4.3 us, past the longest search (five windows, DONE
+* at ~4.1 us).
 .include spice/vco_tank.spice
 .include spice/prescaler.spice
 .include spice/vco_analog.spice
@@ -53,6 +51,8 @@ if tlast lt 4299e-9
 end
 
 *==== figures ===================================================================
+* done, done_ns, band (the final code) and count, then f_lo_ghz and power_mw over 20-140 ns
+* after DONE, at the final code
 let vdd_end = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5*vdd_end
 let tend = time[length(time) - 1]

@@ -104,6 +104,12 @@ foreach sel 0 1
   linearize
   let vd = v(tp) - v(tn)
   let icore = i(l.xtank.xcoil.ln) - i(l.xtank.xcoil.lp)
+  * the run's envelope and current for the datasheet's start-up record (make startup-record)
+  if $sel eq 0
+    wrdata startup_vb0.dat vd icore
+  else
+    wrdata startup_vb1.dat vd icore
+  end
   let dt = time[1] - time[0]
   let npts = length(time)
   let tend = time[npts-1]

@@ -1,7 +1,10 @@
-* top_iref_open: the whole IP with IREF left open (design review DR-6). With no reference current
-* nothing is biased and the tank cannot start; the logic, searching (OVR low), must end its run
-* by its bounded time-out with DONE low. The run lasts past that time-out (57 REFCLK cycles after
-* the first window opens, about 1.3 us from EN) and prints done at the end, and the supply current.
+top_iref_open: the whole IP with IREF left open (design review DR-6) - done and supply current
+*******************************************************************************
+* top_iref_open.sp  whole IP with IREF open, bounded time-out
+*******************************************************************************
+* With no reference current nothing is biased and the tank cannot start; the logic, searching
+* (OVR low), must end its run by its bounded time-out with DONE low. The run lasts past that
+* time-out (57 REFCLK cycles after the first window opens, about 1.3 us from EN).
 * A recorded run (make iref-open), used by no row. Fixed step 2.8 ps, as in top.
 .include spice/vco_tank.spice
 .include spice/prescaler.spice

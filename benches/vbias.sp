@@ -1,20 +1,16 @@
 vbias: vco_tank oscillating at VB 00, 01, 10, 11 - core current against the gate-bias code
-* One run: EN at 2 ns, VB1:VB0 = 00 until 50 ns, 01 until 80 ns, 10 until 110 ns, 11 to 140 ns;
-* the core current is averaged over the last 15 ns of each step (35-50, 65-80, 95-110, 125-140).
-* Prints icore_vb00_ma .. icore_vb11_ma and icore_change_pct = (max - min)/min x 100.
-* stress_v: the largest |V_DS|, |V_GD| and |V_GS| over the run (all four VB codes) of every
-* device on TP/TN and in the tails (RV-1, RV-13); an echo line names the device and terminal
-* pair. Sampled at the simulator's own points (at most 5 ps apart): a peak read low by < 0.3%.
-* Every input through a real source: CMOS pins 50 ohm / 100 ps edges, EN rises at 2 ns; IREF
-* sunk by the bench; VTUNE 0.6 V through 1 kohm + 10 pF; code 1000. LOP/LON load: an external
-* cml_div2 and a second one standing for the prescaler's first stage, both fed NB from vco_tank.
-* Core current = the coil's current (the only DC path into the pair's drains, see vco_tank).
-* No frequency is measured here, so the step is the simulator's own, capped at 5 ps (the
-* envelope's peak error at 5 ps is < 0.3%); vectors are put on a 5 ps grid by linearize.
+*******************************************************************************
+* vbias.sp  core current over the four gate-bias codes
+*******************************************************************************
+* No frequency is measured here, so the step is the simulator's own, capped at 5 ps (a peak
+* read low by < 0.3%); vectors are put on a 5 ps grid by linearize.
 .param ten=2n en0=0 tedge=100p tk=10n code=8
 .include spice/vco_tank.spice
 
 VDD vdd 0 {vdd}
+
+*==== VB1:VB0 00, 01, 10, 11, stepped at 50, 80 and 110 ns ====================
+* EN rises at 2 ns
 * VB0: 0 -> 1 at 50 ns, 1 -> 0 at 80 ns, 0 -> 1 at 110 ns; VB1: 0 -> 1 at 80 ns
 Vvb0 vb0_s 0 PWL(0 0 50n 0 {50n+tedge} {vdd} 80n {vdd} {80n+tedge} 0 110n 0 {110n+tedge} {vdd})
 Rvb0 vb0_s vb0 50
@@ -32,6 +28,8 @@ Iiref iref 0 300u
 run
 let icore = i(l.xtank.xcoil.ln) - i(l.xtank.xcoil.lp)
 let vd = v(tp) - v(tn)
+
+*==== last 15 ns of each code =================================================
 * sentinels: a failed measure keeps them, and then nothing is printed
 let i00 = -1
 let i01 = -1
@@ -45,7 +43,8 @@ meas tran i11 avg icore from=125n to=140n
 * still oscillating at the lowest gate bias
 meas tran a11 max vd from=125n to=140n
 
-*==== device voltages over the whole run ========================================
+*==== device voltages over the whole run ======================================
+* every device on TP/TN and in the tails, all four codes (RV-1, RV-13)
 define vpk(x, y) vecmax(abs(x - y))
 let vz = 0*time
 let st = vector(38)
@@ -109,6 +108,7 @@ else
   let iv[1] = i01
   let iv[2] = i10
   let iv[3] = i11
+  * the spread of the four currents, (max - min)/min
   let icore_change_pct = (vecmax(iv) - vecmin(iv))/vecmin(iv)*100
   echo "icore_vb00_ma = $&icore_vb00_ma"
   echo "icore_vb01_ma = $&icore_vb01_ma"

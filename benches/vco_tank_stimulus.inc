@@ -1,42 +1,47 @@
-* vco_tank_stimulus: the bench around vco_tank, shared by the short core-level decks.
-* The including deck sets .param ten (EN rise), en0 (EN before ten: 0, or 1 for an operating
-* point with EN high), tedge, tk (kick time) and code (band code,
-* 0-15), and drives the nodes vdd (supply), vb0 and vb1 (gate-bias code) and iref (the
-* reference current, sunk out of the pin) itself.
-* Every input through a real source: CMOS pins 50 ohm and 100 ps edges; VTUNE 0.6 V through the
-* loop filter's 1 kohm and 10 pF. LOP/LON load: the radio's external cml_div2 and a second one
-* standing for the prescaler's first stage, both fed NB from vco_tank, their outputs ~10 fF.
-* Core current = the coil's current: the centre tap is the only DC path into the pair's drains.
-Ven en_s 0 PWL(0 {en0*vdd} {ten} {en0*vdd} {ten+tedge} {vdd})
-Ren en_s en 50
-Vb3 b3_s 0 {vdd*floor(code/8)}
-Vb2 b2_s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vb1 b1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb0 b0_s 0 {vdd*(code-2*floor(code/2))}
-Rb3 b3_s b3 50
-Rb2 b2_s b2 50
-Rb1 b1_s b1 50
-Rb0 b0_s b0 50
+*******************************************************************************
+* vco_tank_stimulus.inc  sources and loads around vco_tank
+*******************************************************************************
+* The including deck must set .param ten (EN rise), en0 (EN before ten: 0, or 1 for an
+* operating point with EN high), tedge, tk (kick time) and code (band code, 0-15), and drive
+* vdd, vb0, vb1 and iref (sunk out of the pin) itself.
+
+*==== CMOS pins ===============================================================
+* 50 ohm and 100 ps edges
+Ven  en_s  0   PWL(0 {en0*vdd} {ten} {en0*vdd} {ten+tedge} {vdd})
+Ren  en_s  en  50
+Vb3  b3_s  0   {vdd*floor(code/8)}
+Vb2  b2_s  0   {vdd*(floor(code/4)-2*floor(code/8))}
+Vb1  b1_s  0   {vdd*(floor(code/2)-2*floor(code/4))}
+Vb0  b0_s  0   {vdd*(code-2*floor(code/2))}
+Rb3  b3_s  b3  50
+Rb2  b2_s  b2  50
+Rb1  b1_s  b1  50
+Rb0  b0_s  b0  50
 * pad capacitance and the reference's own output resistance on IREF
-Riref iref 0 1meg
-Ciref iref 0 1p
-Vtune vt_s 0 0.6
-Rtune vt_s vtune 1k
-Ctune vtune 0 10p
+Riref  iref  0  1meg
+Ciref  iref  0  1p
+* VTUNE 0.6 V through the loop filter's 1 kohm and 10 pF
+Vtune  vt_s   0      0.6
+Rtune  vt_s   vtune  1k
+Ctune  vtune  0      10p
 
-Xtank vdd 0 en vb0 vb1 iref vtune b0 b1 b2 b3 tp tn lop lon nb vco_tank
+*==== tank ====================================================================
+Xtank  vdd  0  en vb0 vb1 iref vtune b0 b1 b2 b3 tp tn lop lon nb vco_tank
 
-Xdx vdd 0 lop lon dxp dxn nb cml_div2
-Xdp vdd 0 lop lon dpp dpn nb cml_div2
-Cdxp dxp 0 10f
-Cdxn dxn 0 10f
-Cdpp dpp 0 10f
-Cdpn dpn 0 10f
+*==== LO load =================================================================
+* the radio's external cml_div2 and a second one standing for the prescaler's first stage,
+* both fed NB from vco_tank, their outputs ~10 fF
+Xdx   vdd  0  lop lon dxp dxn nb cml_div2
+Xdp   vdd  0  lop lon dpp dpn nb cml_div2
+Cdxp  dxp  0  10f
+Cdxn  dxn  0  10f
+Cdpp  dpp  0  10f
+Cdpn  dpn  0  10f
 
 * 1 mV differential kick (a 50 uA step in 10 ps into the tank) once EN has risen (DR-4)
-Ikick tn tp PWL(0 0 {tk} 0 {tk+10p} 50u)
+Ikick  tn  tp  PWL(0 0 {tk} 0 {tk+10p} 50u)
 
-*==== divider start ==========================================================
+*==== divider start ===========================================================
 * The dividers are symmetric. A 2 fC differential kick (20 uA for 100 ps) into each master,
 * 5 ns after the tank's kick when NB is up, stands for the mismatch that starts a real one.
 Ikdx  xdx.mp  xdx.mn  PWL(0 0 {tk+5n} 0 {tk+5.01n} 20u {tk+5.11n} 20u {tk+5.12n} 0)

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+###############################################################################
+# search_record.py  record of one full search from its ngspice log
+###############################################################################
 """Write the record of one full search (make search) from its ngspice log.
 
 Reads the log of benches/search.sp: the calibration logic's window lines

@@ -1,3 +1,6 @@
+###############################################################################
+# test_scripts.py  short tests of the measurement and record scripts
+###############################################################################
 """Short tests of the project's own measurement and record code (benches/pnoise.py,
 scripts/search_record.py): known answers, both orders, and garbled or missing input."""
 import io

@@ -1,20 +1,14 @@
-* cosim_smoke: vco_cal through ngspice's d_cosim on Icarus (build/vco_cal.vvp), one transient,
-* three runs separated by EN low. Proves the mechanics only: vector order, bridges, timing.
-*   run 1  0.04-7.0 us  OVR low, DIV16 a fixed 306.25 MHz pulse (4.90 GHz / 16): full search;
-*                       every code counts the same, so the search ends at 0000 or 1111 and
-*                       the final count must be within one of 306.25 MHz x 640 ns = 196.0.
-*   run 2  7.2-8.6 us   OVR high, BIN 1010: band = 1010 at once, final count only, DONE high.
-*   run 3  8.8-10.4 us  DIV16 stopped (no oscillation): the first window times out, DONE low.
-*   run 4  10.6-16 us   OVR low, DIV16 from a behavioural VCO whose frequency follows BAND3:0:
-*                       f_LO(code) = 4.90 GHz + (7.7 - code) x 50 MHz, so code 7 counts 197.4
-*                       and code 8 counts 195.4: the search ends at 0111, the neighbour 1000 is
-*                       nearer 196 and wins (DR-3); final count 195 or 196.
+* cosim_smoke: vco_cal through ngspice's d_cosim on Icarus (build/vco_cal.vvp)
+*******************************************************************************
+* cosim_smoke.sp  d_cosim mechanics: vector order, bridges, timing
+*******************************************************************************
 * Run from the project root:  ngspice -b tests/cosim/cosim_smoke.sp
 
 .param vdd=1.2 tedge=100p
 
 vdd vdd 0 {vdd}
 
+*==== clocks ==================================================================
 * REFCLK 50 MHz, 100 ps edges, through 50 ohm into the bridge's (ideal) input
 vref refsrc 0 PULSE(0 {vdd} 5n {tedge} {tedge} {10n-tedge} 20n)
 rref refsrc refclk 50
@@ -30,6 +24,18 @@ cph ph 0 1
 rph ph 0 1e12
 vbeh beh 0 PWL(0 0 10.5u 0 10.5001u 1)
 bdiv div16 0 V = v(divraw)*v(divon)*(1 - v(beh)) + v(beh)*{vdd/2}*(1 + tanh(8*sin(2*pi*v(ph))))
+
+*==== runs ====================================================================
+* One transient, the runs separated by EN low.
+*   run 1  0.04-7.0 us  OVR low, DIV16 a fixed 306.25 MHz pulse (4.90 GHz / 16): full search;
+*                       every code counts the same, so the search ends at 0000 or 1111 and
+*                       the final count must be within one of 306.25 MHz x 640 ns = 196.0.
+*   run 2  7.2-8.6 us   OVR high, BIN 1010: band = 1010 at once, final count only, DONE high.
+*   run 3  8.8-10.4 us  DIV16 stopped (no oscillation): the first window times out, DONE low.
+*   run 4  10.6-16 us   OVR low, DIV16 from a behavioural VCO whose frequency follows BAND3:0:
+*                       f_LO(code) = 4.90 GHz + (7.7 - code) x 50 MHz, so code 7 counts 197.4
+*                       and code 8 counts 195.4: the search ends at 0111, the neighbour 1000 is
+*                       nearer 196 and wins (DR-3); final count 195 or 196.
 * EN: high 0.04-7.0 us, 7.2-8.6 us, 8.8-10.4 us, 10.6 us on
 ven en 0 PWL(0 0 40n 0 40.1n {vdd} 7.0u {vdd} 7.0001u 0 7.2u 0 7.2001u {vdd}
 + 8.6u {vdd} 8.6001u 0 8.8u 0 8.8001u {vdd} 10.4u {vdd} 10.4001u 0 10.6u 0 10.6001u {vdd})
@@ -40,6 +46,7 @@ vb2 bin2 0 0
 vb1 bin1 0 PWL(0 0 7.1u 0 7.1001u {vdd})
 vb0 bin0 0 0
 
+*==== logic under test ========================================================
 * analog -> digital at mid-rail, 10 ps delay (the default would be 1 ns)
 abr_in [div16 bin3 bin2 bin1 bin0 ovr en refclk] [d_div d_b3 d_b2 d_b1 d_b0 d_ovr d_en d_ref] m_adc
 .model m_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -438,3 +438,50 @@ ss_1p14V_85C to ff_1p26V_m40C. Attempts: (1) gate coupling 150 fF: V_DS -24 mV, 
 not kept; (2) bank bias from VBIAS: fixed the switches (1.50 V worst), not the pair; (3) shunt
 tank loss, by analysis: ff under 1.6 V would leave ~0.72 V at ss_1p14V_85C, below the swing row.
 The rows stay pending until the regulated centre tap (RV-11) is built.
+
+## Behavioural model, the calibrated whole IP and the logic's closure
+
+The model (`model/vco_model.py`) is the coil's series L-R against the capacitance across TP-TN,
+with the bank's bits, the varactor and a compression term, fitted at each corner from block runs
+of `vco_tank` on the extracted core (`model/fit.py`, `benches/model.py`). `top` fits the bank at
+its corner, runs the model's search and presets the whole IP to that code (`benches/top.py`).
+
+### Design failures met, cause and fix
+
+1. **Stepping the band code inside one run left a drift of several MHz.** A run through codes
+   0000, 1111, 0111 (40 ns each, tt, 2.8 ps) read 0111 at 4.8888 GHz after 40 ns and still
+   falling, against 4.88494 GHz from its own operating point (scratch runs, not kept). Cause: a
+   bit turning off charges its A/BN nodes from VBIAS through the 20 kohm pulls, and the ladder's
+   filtered leg takes tens of ns to recover. A bit turning on discharges them to ground instead
+   and settled within ~0.005 % in 18 ns (chain 0000 -> 0001 -> 0011 -> 0111 -> 1111). Fix:
+   every block run is a chain in which bits only turn on, each chain from its own operating
+   point; six chains cover the 16 codes (the width of the 4-bit lattice).
+2. **A tuning step inside a run settled for tens of ns.** 0.2 -> 0.4 V at code 0111 moved f by
+   17 MHz with a slow tail still 1.2 MHz per 2 ns after 12 ns (varactor gate bias through
+   10 kohm, the VVAR tap). Fix: each tuning voltage and the supply step are their own runs from
+   their own operating points.
+3. **A linear bank model missed by 0.8 %.** Bits fitted from 0000 -> 1000 -> 1100 -> 1110 ->
+   1111 predicted code 0101 0.80 % high at tt (`signoff sim` of the model bench, first cut): each
+   bank unit adds less capacitance the lower the band, 10.5 fF for bit 0 at code 0000 against
+   8.0 fF at 1110. Cause: the swing falls with the frequency (R_p of a series-R coil goes as
+   f^2), and with it the large-signal capacitance of the pair, the varactor and the off
+   junctions. Fix: a compression term G S^2 in the switched capacitance S and a second fit chain
+   from the LSB (0001 -> 0011 -> 0111), fitted by least squares over eight codes; worst error
+   0.19 % at every locked corner.
+4. **`wrdata startup_vb$sel.dat` failed.** ngspice reads `$sel.dat` as one variable name. Fix:
+   one `wrdata` line for each value of `sel`.
+5. **The logic's first window was rejected when DIV16 started late.** The heartbeat's quiet
+   counter ran from reset release, so any start more than ~50 ns after EN failed the first
+   window (logic bench, first cut). Fix: the counter clears when the gate opens; the 3-cycle
+   rise check bounds a late start.
+6. **The flow's REFCLK tree had a root fanout of 16** at CTS_BUF_DISTANCE 100 um, over the
+   library's limit of 8 (ORFS's fanout metric; routing was clean). Fix: CTS_BUF_DISTANCE 50.
+
+### Limits of the repaired window checks (by analysis, not swept)
+
+The window checks of `rtl/vco_cal.sv` catch a DIV16 gap inside a window from about 75 ns
+(shorter gaps can lose up to ~23 counts), a REFCLK pause from about 35 ns at count 196, and
+reject windows below ~150 MHz (count ~100) or above ~550 MHz of DIV16. DIV16 starting up to
+~13 ns after the gate opens is still accepted, at a cost of up to 4 counts. These thresholds
+were worked out from the parameters and are covered by the logic's cocotb cases at their
+named values only.
