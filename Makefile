@@ -61,10 +61,19 @@ script-test:
 lock:
 	signoff lock
 
-# Every configuration in signoff/, one after another; any that fails fails the target.
+# Every configuration in signoff/; any that fails fails the target.
+# They run side by side (the short configurations fill the cores while the whole-IP runs of
+# vco.toml take their 20 minutes); each one's output is printed whole once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: build logic-test script-test rules signoff
 

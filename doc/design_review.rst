@@ -46,17 +46,17 @@ The first review read the specification and the plan before any circuit was draw
    * - DR-2
      - ``top`` cannot know the model's code
      - Blocks a row
-     - ``top`` presets the typical code of the recorded full search until the model exists;
-       cal_count and cal_freq_model pending
-     - ``top`` at every corner
-     - Preset 0111, the code of the full search on the drawn core at tt (4.887 GHz, count 196, DONE at 3.26 us, 73 CPU-min; runs/); the model-fed
-       ``top`` is the next part
+     - ``top`` is a command bench: it fits the model's bank at its corner, runs the model's
+       search and presets the whole IP to that code
+     - ``top`` at every corner (cal_freq_transistors, cal_count)
+     - TOP_DR2
    * - DR-3
      - SAR error one-sided (up to 85 MHz)
      - Breaks a row
      - Count c+1 and keep the nearer code
-     - cocotb bench, cases above and below a code
-     - ``make logic-test``: 16 cocotb tests, 19 cases, 0 failed
+     - cocotb bench, cases above and below a code; ``fsm_bench`` around the model's bands
+     - ``make logic-test``: 15 cocotb tests, 58 checks, 0 failed; ``fsm_bench`` 45 band tables
+       (tt, ss, ff; -40 to 85 C; 1.14 to 1.26 V), 0 failures
    * - DR-4
      - The 1 mV seed decays before the core has gain
      - Weak figure
@@ -74,7 +74,8 @@ The first review read the specification and the plan before any circuit was draw
      - DONE lies
      - DONE only after the final window's edges are acknowledged; bounded time-out
      - cocotb case with no DIV16; ``make iref-open``
-     - cocotb passed; IREF-open run of the first cut kept DONE low (not repeated)
+     - cocotb case passes (repaired logic); IREF-open run of the first cut kept DONE low, not
+       repeated on the repaired logic
    * - DR-7
      - Pushing below the simulator's own error
      - Weak figure
@@ -86,9 +87,11 @@ The first review read the specification and the plan before any circuit was draw
    * - DR-8
      - Integration error as large as the model budget
      - Weak figure
-     - Trapezoidal, fixed 0.7 ps in every block frequency bench
-     - ``core`` at half TMAX
-     - 40 ppm (first cut, development copy of the deck); not repeated
+     - Trapezoidal, fixed 0.7 ps in every block frequency bench; the model's block runs at
+       the whole-IP deck's 2.8 ps, so that model and ``top`` share one integration error
+     - ``core`` at half TMAX; ``top`` at half step
+     - 40 ppm (first cut, development copy of the deck), not repeated; 2.8 ps against 1.4 ps
+       in ``top`` at tt: 0.041 %
    * - DR-9
      - Swing blocked by current and headroom at ss85
      - Breaks a row
@@ -190,21 +193,23 @@ The first review read the specification and the plan before any circuit was draw
    * - RV-6
      - A cut or stretched window is taken as valid
      - DONE lies
-     - Next part (calibration logic)
-     - -
-     - Open, listed in signoff/pending
+     - Acknowledgement within 3 REFCLK cycles of each gate edge, DIV16 heartbeat and REFCLK
+       tick watched during the window, two repeats of an invalid window, then DONE low
+     - cocotb cases: DIV16 late, a gap in DIV16, a REFCLK pause inside a window
+     - Passed (``make logic-test``). Limits by analysis: gaps from ~75 ns, pauses from ~35 ns,
+       a start up to ~13 ns late accepted at up to 4 counts (design notes)
    * - RV-7
      - DONE's 196 +- 4 window allows 125 MHz
      - DONE lies
-     - Next part
-     - -
-     - Open
+     - 196 +- 3; a tie between c and c+1 counted once more, c kept on a second tie
+     - cocotb cases: 199/200 and 192/193 at the final code; a tie 197/195
+     - Passed
    * - RV-8
      - No power-up state; OVR into several flops
      - DONE lies
-     - Next part
-     - -
-     - Open
+     - EN low while VDD rises (pin table); OVR and BIN registered once
+     - ``fsm_reset`` (Icarus, powers up with EN low); cocotb case with OVR changing at EN's rise
+     - unknown_outputs 0; passed
    * - RV-9
      - ``top`` 57 CPU-min a corner; full search ~4.5 CPU-h
      - Budget
@@ -241,9 +246,9 @@ The first review read the specification and the plan before any circuit was draw
    * - RV-14
      - With OVR, DONE skips its window
      - DONE lies
-     - Next part
-     - -
-     - Open
+     - 196 +- 3 with OVR too
+     - cocotb cases: OVR with BIN 0000 counting 222, OVR at both band ends
+     - Passed
    * - RV-15
      - CI ~290-320 CPU-min against 260
      - Budget
