@@ -1,8 +1,12 @@
-# shimmer-tank: self-calibrating 4.9 GHz class-C LC VCO on IHP SG13G2.
-# `make test` is the test command that CI runs; `make demo` runs the whole circuit at typical.
-# Every target runs from the project's root; build/ holds everything generated.
+###############################################################################
+# Makefile  build, test and record targets of shimmer-tank
+###############################################################################
+# `make test` is the test command that CI runs; every target runs from the project's root and
+# build/ holds everything generated.
 
 SHELL      := /bin/bash
+# the Python packages that .ci/run installs (numpy for the model, cocotb, matplotlib)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk

@@ -13,8 +13,11 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import blockrun  # noqa: E402
+
 K_B = 1.380649e-23
-ROOT = os.getcwd()
 
 
 def env(name):
@@ -22,18 +25,6 @@ def env(name):
     if not value:
         raise SystemExit(f"pnoise: {name} is not set (run through signoff)")
     return value
-
-
-def spiceinit(folder):
-    """ngspice's start-up file for the kit's compiled device models, one thread."""
-    osdi = os.path.join(env("PDK_ROOT") if os.environ.get("PDK_ROOT") else "/opt/pdk",
-                        "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        lines.append(f"osdi {os.path.join(osdi, name)}")
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("\n".join(lines) + "\n")
 
 
 def run(folder, name, deck):
@@ -50,13 +41,10 @@ def run(folder, name, deck):
 
 
 def figure(log, name):
-    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise SystemExit(f"pnoise: {name} not found once in the log")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise SystemExit(f"pnoise: {name} is not a number")
-    return value
+    try:
+        return blockrun.figure(log, name)
+    except blockrun.BlockRunError as error:
+        raise SystemExit(f"pnoise: {error}") from None
 
 
 def leeson_dbc_hz(si, rp, v0, f0, q, df):
@@ -69,7 +57,7 @@ def main():
     folder = env("SIGNOFF_DIR")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     temp = float(env("SIGNOFF_TEMP"))
-    spiceinit(folder)
+    blockrun.spiceinit(folder)
     common = (f".include {header}\n.include {netlist}\n"
               ".include spice/vco_tank.spice\n.param ten=2n en0=EN0 tedge=100p tk=10n code=8\n"
               "VDD vdd 0 {vdd}\nVvb0 vb0 0 0\nVvb1 vb1 0 0\nIiref iref 0 300u\n"

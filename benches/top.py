@@ -9,9 +9,7 @@ compares its final count with the model's. Prints done, f_lo_ghz, count, count_e
 (|count - model count|), count_vs_lo, power_mw, lo_vpk, and the model's code, count and
 frequency. Exits non-zero when a run or a measurement fails."""
 
-import math
 import os
-import re
 import shutil
 import sys
 
@@ -19,23 +17,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import measure
-from model.blockrun import BlockRunError, corner_env, run_deck, spiceinit
+from model.blockrun import BlockRunError, corner_env, figure, run_deck, spiceinit
 from model.fit import FitError, fit
 from model.vco_model import calibrate
 
 PRESET = ".param ovr=1 code=7 iref_on=1"
 IMAGE = "$ROOT/build/vco_cal.vvp"
 FIGURES = ("done", "f_lo_ghz", "count", "count_vs_lo", "power_mw", "lo_vpk")
-
-
-def figure(log, name):
-    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise BlockRunError(f"{name} printed {len(found)} times by the whole-IP run")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise BlockRunError(f"{name} = {found[0]} is not a number")
-    return value
 
 
 def main():

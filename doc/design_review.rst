@@ -49,7 +49,8 @@ The first review read the specification and the plan before any circuit was draw
      - ``top`` is a command bench: it fits the model's bank at its corner, runs the model's
        search and presets the whole IP to that code
      - ``top`` at every corner (cal_freq_transistors, cal_count)
-     - TOP_DR2
+     - Model codes 0110 / 0011 / 0100 / 1011; on transistors DONE 1, f_LO 4.927 / 4.925 /
+       4.868 / 4.900 GHz, count_err 0 at every corner (extracted)
    * - DR-3
      - SAR error one-sided (up to 85 MHz)
      - Breaks a row
@@ -310,15 +311,31 @@ corners times the benches, plus the 20 mismatch samples of ``core`` and each fau
      - about 15 s
      - 90 s
      - 4
-   * - top
-     - 986 s
+   * - top (fit and whole IP)
+     - 1237-1607 s (117-148 s of it the fit), measured with seven other runs on the machine;
+       986 s for the whole-IP run alone before the fit, on a quieter machine
      - 900 s
      - 4
+   * - model
+     - 445-468 s (extracted)
+     - 480 s
+     - 4 + 4 for the circuit fault that moves it
+   * - fsm_flow
+     - 301 s
+     - -
+     - 1
+   * - fsm_bench, fsm_reset
+     - under 30 s each
+     - -
+     - 1 each + 1 fsm_bench for the logic fault
 
-The sum is about 180 CPU-min for every configuration, against the ledger's 260. ``top`` misses
-its 15 min budget by 1.4 min after two recorded attempts (the fixed step, and the shorter wait
-and run); the profile found 27 % of its time in the d_cosim interface, whose rejected time points
-were not explained. The full search is outside CI (section 4).
+The sum is about 270 CPU-min for every configuration, against the ledger's 260 (section 4 has
+the measured total). ``top`` misses its 15 min budget: the whole-IP run alone took 16.4 CPU-min
+after two recorded attempts (the fixed step, and the shorter wait and run), and the model's fit
+adds about 2 min; the profile found 27 % of its time in the d_cosim interface, whose rejected
+time points were not explained. The circuit fault that moves the model reruns ``model`` at
+every corner (about 31 CPU-min), far above the 2 min aimed at for faults: no shorter bench
+prints a figure of the model. The full search and the fit record are outside CI (section 4).
 
 4. Runs of record
 =================

@@ -202,6 +202,20 @@ def run_chain(folder, name, segments, vdd, rtune=1e3):
     return readings, cpu
 
 
+def figure(log, name):
+    """The one value printed as 'name = value' in an ngspice log."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BlockRunError(f"{name} printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BlockRunError(f"{name} = {found[0]} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise BlockRunError(f"{name} = {found[0]} is not a number")
+    return value
+
+
 def spiceinit(folder):
     """ngspice's start-up file: the kit's compiled device models, one thread, ten digits."""
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",

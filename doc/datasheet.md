@@ -136,9 +136,9 @@ ff = ff_1p26V_m40C.
 | row (limit) | source | tt | ss85 | ss-40 | ff | status |
 |---|---|---|---|---|---|---|
 | calibrated frequency, the model's search (4.80-5.00 GHz) | model | 4.930 | 4.923 | 4.874 | 4.903 | met |
-| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.927 | TOP_SS85_F | TOP_SSM40_F | TOP_FF_F | TOP_STATUS |
-| final count against the model's count (at most 1) | extracted | 0 | TOP_SS85_E | TOP_SSM40_E | TOP_FF_E | TOP_STATUS |
-| whole IP starts, counts and raises DONE | extracted | 1 | TOP_SS85_D | TOP_SSM40_D | TOP_FF_D | TOP_STATUS |
+| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.927 | 4.925 | 4.868 | 4.900 | met |
+| final count against the model's count (at most 1) | extracted | 0 | 0 | 0 | 0 | met |
+| whole IP starts, counts and raises DONE | extracted | 1 | 1 | 1 | 1 | met |
 | core current (2.55-3.45 mA) | extracted | 2.997 | 2.939 | 2.852 | 2.976 | met |
 | core current, 20 mismatch samples at tt (2.55-3.45 mA) | extracted | 2.920-3.067 | | | | met |
 | core current change over VB 00-11 (at most 8 %) | extracted | 0.40 | 0.52 | 0.24 | 1.24 | met |
@@ -147,7 +147,7 @@ ff = ff_1p26V_m40C.
 | bias settled after EN (at most 100 ns) | extracted | 28 | 40.5 | 32 | 19.25 | met |
 | replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0.23 | 0.06 | 0.27 | 6.30 | met |
 | supply pushing (within +-60 MHz/V) | extracted | -25.2 | -46.2 | -46.1 | -36.7 | met |
-| power (at most 18 mW at tt) | extracted | 9.47 | TOP_SS85_P | TOP_SSM40_P | TOP_FF_P | met |
+| power (at most 18 mW at tt) | extracted | 9.47 | 8.33 | 8.47 | 10.51 | met |
 | model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.187 | 0.185 | 0.187 | 0.192 | met |
 | phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -119.0 | -116.3 | -122.6 | -121.4 | estimate |
 | logic bench failures (0) | model | 0 | | | | met |
@@ -212,7 +212,17 @@ error of 0.185 to 0.192 % over the 16 codes and 0.008 to 0.163 % at the calibrat
 ## 9. Calibration on transistors
 
 The whole IP with its logic in the loop (`top`) is preset to the model's code at each corner and
-runs one final count. At tt it counted 197 at 4.927 GHz, the model's count, and raised DONE.
+runs one final count. The table below compares it with the model.
+
+| corner | model code | model f (GHz) | model count | LO f on transistors (GHz) | count | DONE |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0110 | 4.930 | 197 | 4.927 | 197 | 1 |
+| ss_1p14V_85C | 0011 | 4.923 | 197 | 4.925 | 197 | 1 |
+| ss_1p14V_m40C | 0100 | 4.874 | 195 | 4.868 | 195 | 1 |
+| ff_1p26V_m40C | 1011 | 4.903 | 196 | 4.900 | 196 | 1 |
+
+The whole IP runs at the same fixed 2.8 ps step as the model's block runs; halving it moved
+f_LO by 0.041 % at tt.
 One full search from EN on transistors at typical is recorded in
 runs/search_tt_1p20V_27C.txt (`make search`).
 
