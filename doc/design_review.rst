@@ -217,8 +217,9 @@ The first review read the specification and the plan before any circuit was draw
      - Fixed 2.8 ps step (half-step run moved f_LO by 0.041 %), shorter wait before the first
        window, counts reused
      - Half-step pair; ``top`` CPU; ``make search``
-     - ``top`` 16.4 CPU-min at tt (budget 15, missed after two recorded attempts); the
-       full search is in runs/
+     - Whole-IP run 16.4 CPU-min at tt alone (budget 15 with the fit, missed after two recorded
+       attempts); with the model's fit 20.8-27.1 CPU-min in the sign-off run. The full search
+       on the repaired logic is in runs/
    * - RV-10
      - Inner nets without wire loads; mismatch stand-in in a product netlist
      - Weak figure
@@ -255,7 +256,7 @@ The first review read the specification and the plan before any circuit was draw
      - Budget
      - Short benches within 1.5 CPU-min, ``pushing`` 3, faults on short rows
      - CPU ledger, section 3
-     - See section 3
+     - 285 CPU-min and 48 min wall in the sign-off run of record: missed (section 4)
 
 3. CPU ledger
 =============
@@ -317,11 +318,11 @@ corners times the benches, plus the 20 mismatch samples of ``core`` and each fau
      - 900 s
      - 4
    * - model
-     - 445-468 s (extracted)
+     - 445-468 s (extracted; 483-508 s in the sign-off run)
      - 480 s
      - 4 + 4 for the circuit fault that moves it
    * - fsm_flow
-     - 301 s
+     - 301 s (271 s in the sign-off run)
      - -
      - 1
    * - fsm_bench, fsm_reset
@@ -329,8 +330,8 @@ corners times the benches, plus the 20 mismatch samples of ``core`` and each fau
      - -
      - 1 each + 1 fsm_bench for the logic fault
 
-The sum is about 270 CPU-min for every configuration, against the ledger's 260 (section 4 has
-the measured total). ``top`` misses its 15 min budget: the whole-IP run alone took 16.4 CPU-min
+The sign-off run of record used 285 CPU-min for every configuration, against the ledger's 260
+(section 4). ``top`` misses its 15 min budget: the whole-IP run alone took 16.4 CPU-min
 after two recorded attempts (the fixed step, and the shorter wait and run), and the model's fit
 adds about 2 min; the profile found 27 % of its time in the d_cosim interface, whose rejected
 time points were not explained. The circuit fault that moves the model reruns ``model`` at
@@ -340,8 +341,27 @@ prints a figure of the model. The full search and the fit record are outside CI 
 4. Runs of record
 =================
 
-``.ci/run`` on a clean clone of commit 6dda584 (8 cores, empty HOME, the shared folder beside
-it) took 32 min wall and 187 CPU-min (user time), against 45 min and 260 CPU-min:
-``signoff/crossings.toml`` SIGNOFF PASS, ``signoff/vco_core.toml`` SIGNOFF PASS, ``signoff/vco.toml``
-SIGNOFF OPEN with exactly the rows of signoff/pending failing, both planted faults caught. The
-full search on the drawn core took 73 CPU-min (runs/search_tt_1p20V_27C.txt), inside 2 CPU-h.
+``.ci/run`` on a clean clone of commit a372235 (8 cores, empty HOME, the shared folder beside
+it) took 48 min wall and 285 CPU-min (user and system time), against 45 min and 260 CPU-min,
+with the three configurations run side by side: ``signoff/crossings.toml`` SIGNOFF PASS,
+``signoff/vco_core.toml`` SIGNOFF PASS (DRC 0, LVS match, the layout fault caught),
+``signoff/vco.toml`` SIGNOFF OPEN with only the four device-voltage rows failing, all in
+signoff/pending, and its three planted faults caught. Its spec rows took 1912 s of wall time
+and its faults 929 s after them. Every figure it printed is in runs/signoff_figures.txt. In that
+run ``top`` took 1249-1623 CPU-s a corner (budget 900) and ``model`` 483-508 CPU-s (budget 480),
+both measured with every core busy. Later commits change documents, records, the Makefile's
+search path for the project's Python packages, and the shared figure reader and start-up file
+of ``benches/pnoise.py``, ``benches/top.py`` and ``model/blockrun.py`` (``pnoise`` re-run at tt
+afterwards: -119.02 dBc/Hz, as in the run of record; ``top`` and ``model`` were not re-run
+after that change).
+
+The two budget misses stand: the whole-IP run costs 16.4 CPU-min alone at tt, and the circuit
+fault that moves a figure of the model reruns ``model`` at four corners (about 33 CPU-min);
+no shorter bench prints a figure of the model.
+
+Recorded runs outside CI: the full search on the repaired logic (``make search``,
+runs/search_tt_1p20V_27C.txt: code 0111, count 196, DONE 3.26 us after EN, 83 CPU-min on a
+loaded machine, inside 2 CPU-h); the model's fit record at eight corners (``make fit-record``,
+model/fit_record.json, commit bc98ab0, worst model error 0.185-0.192 %); the start-up record at
+ss-40 (``make startup-record``, runs/startup_ss_1p14V_m40C.txt). Not re-run on the repaired
+logic: ``make iref-open`` (DR-6); the DR-8 half-TMAX check of the frequency benches.

@@ -50,7 +50,45 @@ schematic; signoff's own tables label these runs "schematic" because every block
 is one. Corners: tt = tt_1p20V_27C, ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C,
 ff = ff_1p26V_m40C.
 
-RESULTS_TABLE
+| row (limit) | source | tt | ss85 | ss-40 | ff | status |
+|---|---|---|---|---|---|---|
+| calibrated frequency, the model's search (4.80-5.00 GHz) | model | 4.930 | 4.923 | 4.874 | 4.903 | met |
+| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.927 | 4.925 | 4.868 | 4.900 | met |
+| final count against the model's count (at most 1) | extracted | 0 | 0 | 0 | 0 | met |
+| whole IP starts, counts and raises DONE | extracted | 1 | 1 | 1 | 1 | met |
+| core current (2.55-3.45 mA) | extracted | 2.997 | 2.939 | 2.852 | 2.976 | met |
+| core current, 20 mismatch samples at tt (2.55-3.45 mA) | extracted | 2.920-3.067 | | | | met |
+| core current change over VB 00-11 (at most 8 %) | extracted | 0.40 | 0.52 | 0.24 | 1.24 | met |
+| differential swing (at least 0.8 V peak at ss85) | extracted | 1.415 | 1.006 | 1.580 | 1.851 | met |
+| amplitude settled after EN (at most 100 ns at ss-40) | extracted | 28.5 | 40.5 | 32 | 19 | met |
+| bias settled after EN (at most 100 ns) | extracted | 28 | 40.5 | 32 | 19.25 | met |
+| replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0.23 | 0.06 | 0.27 | 6.30 | met |
+| supply pushing (within +-60 MHz/V) | extracted | -25.2 | -46.2 | -46.1 | -36.7 | met |
+| power (at most 18 mW at tt) | extracted | 9.47 | 8.33 | 8.47 | 10.51 | met (row at tt) |
+| model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.187 | 0.185 | 0.187 | 0.192 | met |
+| phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -119.0 | -116.3 | -122.6 | -121.4 | estimate |
+| logic bench failures (0) | model | 0 | | | | met |
+| logic outputs unknown after reset (0) | logic | 0 | | | | met |
+| logic setup / hold slack, 5 % derate (at least 0 ns) | layout | 0.574 / 0.062 | | | | met |
+| logic routing violations (0) | layout | 0 | | | | met |
+
+The project's own rows:
+
+| project row (limit) | tt | ss85 | ss-40 | ff | status |
+|---|---|---|---|---|---|
+| largest terminal-pair voltage, `core` (1.6 V) | 1.70 | 1.45 | 1.77 | 2.05 | not met |
+| largest terminal-pair voltage, `startup` (1.6 V) | 2.00 | 1.57 | 2.04 | 2.42 | not met |
+| replica-loop ringing, 1.5 % IREF step (at most 20 %) | 1.25 | 0.26 | 1.05 | 3.60 | met |
+| replica-loop phase margin before oscillation (at least 45 deg) | 74.7 | 80.7 | 71.6 | 69.4 | met |
+| prescaler divides by 16 at 4.4 and 5.6 GHz | 1 | 1 | 1 | 1 | met |
+
+The sign-off run of record is `.ci/run` on a clean clone of commit a372235 (empty HOME, 8 cores):
+48 min wall and 285 CPU-min, over the 45 min and 260 CPU-min aimed at (the review record's CPU
+ledger). `signoff/crossings.toml` and `signoff/vco_core.toml` ended SIGNOFF PASS,
+`signoff/vco.toml` SIGNOFF OPEN with only the four device-voltage rows failing, all three planted
+faults caught. Every figure it printed is in runs/signoff_figures.txt. The full search on
+transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) counted 193, 201, 197 and
+196 at codes 1000, 0100, 0110 and 0111 and raised DONE 3.26 us after EN on code 0111 (4.887 GHz).
 
 ## Setting up and running
 

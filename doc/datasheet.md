@@ -22,7 +22,7 @@ Main figures (typical corner, extracted core, sign-off run of section 12):
 | figure | value |
 |---|---|
 | calibrated LO frequency, VTUNE 0.6 V | 4.927 GHz (code 0110) |
-| core current | 3.00 mA, held within 0.4 % over the four gate-bias settings |
+| core current | 3.00 mA, within 0.4 % over the four gate-bias settings |
 | tuning gain at the calibrated code | 180 MHz/V |
 | power from VDD, whole IP | 9.47 mW |
 | phase noise at 1 MHz (Leeson estimate) | -119 dBc/Hz |
@@ -147,7 +147,7 @@ ff = ff_1p26V_m40C.
 | bias settled after EN (at most 100 ns) | extracted | 28 | 40.5 | 32 | 19.25 | met |
 | replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0.23 | 0.06 | 0.27 | 6.30 | met |
 | supply pushing (within +-60 MHz/V) | extracted | -25.2 | -46.2 | -46.1 | -36.7 | met |
-| power (at most 18 mW at tt) | extracted | 9.47 | 8.33 | 8.47 | 10.51 | met |
+| power (at most 18 mW at tt) | extracted | 9.47 | 8.33 | 8.47 | 10.51 | met (row at tt) |
 | model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.187 | 0.185 | 0.187 | 0.192 | met |
 | phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -119.0 | -116.3 | -122.6 | -121.4 | estimate |
 | logic bench failures (0) | model | 0 | | | | met |
@@ -167,6 +167,8 @@ ringing and phase margin, and the prescaler.
 | prescaler divides by 16 at 4.4 and 5.6 GHz | 1 | 1 | 1 | 1 | met |
 
 ![frequency against code](freq_vs_code.png)
+
+![core current against the gate-bias code](icore_vs_vb.png)
 
 ## 6. Mismatch
 
@@ -223,8 +225,12 @@ runs one final count. The table below compares it with the model.
 
 The whole IP runs at the same fixed 2.8 ps step as the model's block runs; halving it moved
 f_LO by 0.041 % at tt.
-One full search from EN on transistors at typical is recorded in
-runs/search_tt_1p20V_27C.txt (`make search`).
+One full search from EN on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt)
+counted 193, 201, 197 and 196 at codes 1000, 0100, 0110 and 0111, kept 0111 (count 196, f_LO
+4.887 GHz) and raised DONE 3.26 us after EN. The model's search at tt chooses 0110 instead: its
+counts for 0110 and 0111 are 197 and 195, equally far from 196, and a tie keeps the lower code.
+On transistors 0111 counts 196 (4.887 GHz x 40 ns = 195.5), so the two searches part at a
+rounding boundary, half a count apart. Both codes lie within 30 MHz of 4.90 GHz.
 
 ## 10. Power
 
@@ -256,8 +262,26 @@ in Icarus, powering up with EN low, sees no unknown output.
 |---|---|---|
 | device voltage of the pair (project rows) | 1.70 V at tt, 2.05 V at ff (`core`); 2.42 V at ff (`startup`) | needs the regulated centre tap (RV-11), not built |
 | model error at the calibrated code (budget 0.1 %) | 0.163 % at ss-40, 0.104 % at ff | the limit of 0.5 % is met; budget only |
-| `top` CPU time (budget 15 CPU-min a corner, fit included) | 21.8 CPU-min at tt on a loaded machine | see the review record's CPU ledger |
+| `top` CPU time (budget 15 CPU-min a corner, fit included) | 20.8 to 27.1 CPU-min in the sign-off run (8 cores shared) | the whole-IP run alone takes 16.4 CPU-min; see the review record's CPU ledger |
+| `model` CPU time (budget 8 CPU-min a corner) | 8.1 to 8.5 CPU-min in the sign-off run, 7.4 to 7.8 on a quieter machine | budget only |
+| sign-off run (aim 30 min, at most 45 min wall and 260 CPU-min) | 48 min wall, 285 CPU-min | the whole IP's four runs and the model fault's four model runs; see the review record |
 
 ## 14. Runs behind these figures
 
-SIGNOFF_RUN_TEXT
+The results of sections 1, 5, 6, 7, 9 (transistor columns), 10, 11 and 12 come from the
+sign-off run of record: `.ci/run` on a clean clone of commit a372235 with an empty HOME
+(8 cores, 48 min wall, 285 CPU-min). It ended SIGNOFF PASS for `signoff/crossings.toml` and
+`signoff/vco_core.toml` (DRC 0, LVS match, the layout fault caught) and SIGNOFF OPEN for
+`signoff/vco.toml`, where the four device-voltage rows of section 7 are the only failing items
+(all in `signoff/pending`) and the three planted faults were caught. Every figure that run
+printed is kept in runs/signoff_figures.txt (scripts/collect_figures.py). Later commits change
+documents, records and two benches' shared helpers (`benches/pnoise.py` re-run at tt after
+the change, -119.02 dBc/Hz as before).
+
+The model columns of sections 4.3, 5 and 8 and the frequency plots come from
+model/fit_record.json (`make fit-record` at commit bc98ab0, eight corners); at the four locked
+corners its figures equal the sign-off run's `model` bench to the printed digit. The start-up
+plot comes from runs/startup_ss_1p14V_m40C.txt (`make startup-record`), the current against
+gate-bias plot from runs/signoff_figures.txt, and the recorded search from
+runs/search_tt_1p20V_27C.txt (`make search` on the repaired logic, 83 CPU-min on a loaded
+machine). The plots are written by scripts/plots.py.

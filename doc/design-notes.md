@@ -1,8 +1,9 @@
 # Design notes
 
 What each block is, what was run on it while it was designed, and every design failure met, with
-its cause and fix. Figures here are from schematics (no layout is drawn yet) and name the command
-that made them; the sign-off figures of record are in the README's results table.
+its cause and fix. Figures name the command that made them and say whether the core was the
+schematic or its extraction; the sign-off figures of record are in the datasheet
+(`doc/datasheet.md`) and the README's results table.
 
 The block sections were written while each block was designed alone, before integration. Two
 integration changes came after them and move some of their figures slightly (see "Integration"
