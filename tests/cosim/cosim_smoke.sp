@@ -31,11 +31,13 @@ bdiv div16 0 V = v(divraw)*v(divon)*(1 - v(beh)) + v(beh)*{vdd/2}*(1 + tanh(8*si
 *                       every code counts the same, so the search ends at 0000 or 1111 and
 *                       the final count must be within one of 306.25 MHz x 640 ns = 196.0.
 *   run 2  7.2-8.6 us   OVR high, BIN 1010: band = 1010 at once, final count only, DONE high.
-*   run 3  8.8-10.4 us  DIV16 stopped (no oscillation): the first window times out, DONE low.
+*   run 3  8.8-10.4 us  DIV16 stopped (no oscillation): the first window and its two repeats
+*                       time out, DONE low.
 *   run 4  10.6-16 us   OVR low, DIV16 from a behavioural VCO whose frequency follows BAND3:0:
 *                       f_LO(code) = 4.90 GHz + (7.7 - code) x 50 MHz, so code 7 counts 197.4
-*                       and code 8 counts 195.4: the search ends at 0111, the neighbour 1000 is
-*                       nearer 196 and wins (DR-3); final count 195 or 196.
+*                       and code 8 counts 195.4: the search ends at 0111 against its
+*                       neighbour 1000 (DR-3). Read as 197 and 195 the two tie, both are
+*                       counted once more, and on a second tie 0111 is kept (count 197).
 * EN: high 0.04-7.0 us, 7.2-8.6 us, 8.8-10.4 us, 10.6 us on
 ven en 0 PWL(0 0 40n 0 40.1n {vdd} 7.0u {vdd} 7.0001u 0 7.2u 0 7.2001u {vdd}
 + 8.6u {vdd} 8.6001u 0 8.8u 0 8.8001u {vdd} 10.4u {vdd} 10.4001u 0 10.6u 0 10.6001u {vdd})

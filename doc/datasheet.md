@@ -17,7 +17,7 @@ machine counts the LO divided by 16 against a 50 MHz reference and sets the band
 so that the LO lies within 100 MHz of 4.90 GHz at 0.6 V of tuning at every corner, then raises
 DONE. A CML buffer drives the LO output.
 
-Main figures (typical corner, extracted core, sign-off run of section 12):
+Main figures (typical corner, extracted core, the sign-off run of section 14):
 
 | figure | value |
 |---|---|
@@ -120,17 +120,18 @@ model fitted at each corner (model/fit_record.json, `make fit-record`).
 | ss_1p14V_m40C, res wcs | 0011 | 4.936 | 4.850-5.012 | 0.43 | 204 |
 | ff_1p26V_85C | 1011 | 4.898 | 4.828-4.946 | 0.61 | 149 |
 
-The pull-in range left for temperature drift after calibration is therefore the rest of the
-0.2 to 1.0 V range: at least 0.26 V (50 MHz) on either side at every corner listed.
+The pull-in range left for drift after calibration is the rest of the 0.2 to 1.0 V range: at
+least 0.23 V on either side of the 4.90 GHz point at every corner listed, and at least 38 MHz
+(upward at ss_1p14V_m40C, where the calibrated code sits 26 MHz low).
 
 ![frequency against VTUNE](freq_vs_vtune.png)
 
 ## 5. Results against the specification
 
-The table below holds every row of the specification at the four locked corners. "Extracted"
-means that `vco_core` was simulated from its drawn layout (Magic's capacitance extraction, each
-device's fingers merged) with every other block as its schematic; "model" means the behavioural
-model of section 8. Corners: tt = tt_1p20V_27C, ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C,
+The table below holds every row of the specification at the four locked corners, with the
+netlist source of each figure. "Extracted" means that `vco_core` was simulated from its drawn
+layout (Magic's capacitance extraction, each device's fingers merged) with every other block as
+its schematic; "model" means the behavioural model of section 8. Corners: tt = tt_1p20V_27C, ss85 = ss_1p14V_85C, ss-40 = ss_1p14V_m40C,
 ff = ff_1p26V_m40C.
 
 | row (limit) | source | tt | ss85 | ss-40 | ff | status |
@@ -165,6 +166,27 @@ ringing and phase margin, and the prescaler.
 | replica-loop ringing, 1.5 % IREF step (at most 20 %) | 1.25 | 0.26 | 1.05 | 3.60 | met |
 | replica-loop phase margin before oscillation (at least 45 deg) | 74.7 | 80.7 | 71.6 | 69.4 | met |
 | prescaler divides by 16 at 4.4 and 5.6 GHz | 1 | 1 | 1 | 1 | met |
+
+### 5.1 Schematic against extracted
+
+The core's rows were also run with every block from its SPICE subcircuit (`signoff sim ... core
+vbias startup pushing --schematic`, runs/schematic_figures.txt), to show what the drawn core
+changes. Each cell gives the schematic figure, then the extracted one of the sign-off run. The
+extraction adds about 33 fF of wiring across the tank, which lowers the band by 3 to 4 %; the
+fixed capacitor is sized for the extracted core, so the schematic alone runs high. The model
+and `top` have no schematic column: both are run on the extracted core only.
+
+| figure | tt | ss85 | ss-40 | ff |
+|---|---|---|---|---|
+| core current (mA) | 2.977 / 2.997 | 2.934 / 2.939 | 2.835 / 2.852 | 2.963 / 2.976 |
+| current change over VB 00-11 (%) | 0.47 / 0.40 | 0.88 / 0.52 | 0.66 / 0.24 | 1.19 / 1.24 |
+| differential swing (V peak) | 1.454 / 1.415 | 1.043 / 1.006 | 1.612 / 1.580 | 1.884 / 1.851 |
+| amplitude settled after EN (ns) | 27 / 28.5 | 48 / 40.5 | 32.5 / 32 | 19 / 19 |
+| supply pushing (MHz/V) | -16.7 / -25.2 | -45.3 / -46.2 | -37.7 / -46.1 | -23.4 / -36.7 |
+| code 1000 at 0.6 V (GHz) | 4.992 / 4.824 | 4.796 / 4.643 | 4.815 / 4.662 | 5.217 / 5.030 |
+| band, codes 0000 / 1111 (GHz), schematic | 5.518 / 4.647 | 5.321 / 4.455 | 5.344 / 4.471 | 5.747 / 4.869 |
+| band, codes 0000 / 1111 (GHz), extracted | 5.288 / 4.546 | 5.108 / 4.365 | 5.132 / 4.382 | 5.495 / 4.753 |
+| largest terminal-pair voltage, `core` (V) | 1.73 / 1.70 | 1.48 / 1.45 | 1.80 / 1.77 | 2.08 / 2.05 |
 
 ![frequency against code](freq_vs_code.png)
 
@@ -284,4 +306,5 @@ corners its figures equal the sign-off run's `model` bench to the printed digit.
 plot comes from runs/startup_ss_1p14V_m40C.txt (`make startup-record`), the current against
 gate-bias plot from runs/signoff_figures.txt, and the recorded search from
 runs/search_tt_1p20V_27C.txt (`make search` on the repaired logic, 83 CPU-min on a loaded
-machine). The plots are written by scripts/plots.py.
+machine). The schematic figures of section 5.1 come from a design run at commit 0818ce4
+(runs/schematic_figures.txt). The plots are written by scripts/plots.py.
