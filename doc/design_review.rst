@@ -352,8 +352,9 @@ run ``top`` took 1249-1623 CPU-s a corner (budget 900) and ``model`` 483-508 CPU
 both measured with every core busy. Later commits change documents, records, the Makefile's
 search path for the project's Python packages, and the shared figure reader and start-up file
 of ``benches/pnoise.py``, ``benches/top.py`` and ``model/blockrun.py`` (``pnoise`` re-run at tt
-afterwards: -119.02 dBc/Hz, as in the run of record; ``top`` and ``model`` were not re-run
-after that change).
+afterwards: -119.02 dBc/Hz, as in the run of record; ``top`` re-run at tt by ``make demo``
+from a shell without the project's Python packages on its path: the same figures, 1304 CPU-s;
+``model``, whose own code did not change, was not re-run).
 
 The two budget misses stand: the whole-IP run costs 16.4 CPU-min alone at tt, and the circuit
 fault that moves a figure of the model reruns ``model`` at four corners (about 33 CPU-min);
