@@ -3,8 +3,8 @@
 # fit.py  model parameters from block runs, and their comparison
 # *****************************************************************************
 """Block runs at vco_tank level, one corner each. A bank bit turning off charges its A/BN nodes
-from VBIAS and leaves a drift of several MHz for tens of ns, while a bit turning on settles in
-~10 ns; so every run is a chain of codes in which bits only turn on, each chain starting from
+from VBIAS and leaves a drift of several MHz for tens of ns, while a bit turning on settles
+within ~18 ns; so every run is a chain of codes in which bits only turn on, each chain starting from
 the operating point with EN high and the 1 mV kick."""
 
 from dataclasses import replace
@@ -34,8 +34,8 @@ def chain(codes, vtune=0.6, dvdd=0.0):
 # bank parameters, least squares; no comparison chain repeats either); then code 1111
 # at the tuning voltage's two ends and at the supply 60 mV up, each its own run from its own
 # operating point (a tuning step inside a run settles through the varactor's gate bias for
-# tens of ns). Top's fit is the bank chain alone, the same deck, so the same parameters at
-# 0.6 V and the corner's supply.
+# tens of ns). Top's fit is the two bank chains alone, the same decks, so the same bank
+# parameters and the same code at 0.6 V and the corner's supply.
 FIT_BANK = [chain([0b0000, 0b1000, 0b1100, 0b1110, 0b1111]),
             chain([0b0001, 0b0011, 0b0111])]
 FIT_TUNE = [chain([0b1111], vtune=0.2), chain([0b1111], vtune=1.0),
