@@ -4,7 +4,8 @@
 *******************************************************************************
 * OVR presets the band code so that only the final count runs: the window opens 117 ns after
 * EN and DONE rises at ~842 ns, so the run ends at 860 ns.
-* The preset code 0111 is the code that the full search on transistors chose at typical (DR-2).
+* benches/top.py runs this deck with the code of the model's search in place of code=7 (DR-2);
+* its .param line must stay as it is, because top.py finds it by its text.
 * Prints: done, f_lo_ghz, count, count_vs_lo = |count - f_LO x 40 ns|, power_mw, lo_vpk.
 * Fixed step 2.8 ps (trapezoidal), coarser than the 0.7 ps of the short frequency benches:
 * halving it moved f_LO by 0.041% at typical (4.8215 against 4.8235 GHz), within the 0.05%
