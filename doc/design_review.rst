@@ -356,6 +356,10 @@ afterwards: -119.02 dBc/Hz, as in the run of record; ``top`` re-run at tt by ``m
 from a shell without the project's Python packages on its path: the same figures, 1304 CPU-s;
 ``model``, whose own code did not change, was not re-run).
 
+``.ci/run`` was run once more on a clean clone of the final code commit 2cf2d22: exit 0,
+48 min wall (2864 s), 281 CPU-min, the same three verdicts, the three faults caught, and the
+same figures for every row of the model, ``top`` and the logic to the printed digit.
+
 The two budget misses stand: the whole-IP run costs 16.4 CPU-min alone at tt, and the circuit
 fault that moves a figure of the model reruns ``model`` at four corners (about 33 CPU-min);
 no shorter bench prints a figure of the model.
