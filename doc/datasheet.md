@@ -12,7 +12,7 @@ enters. The mirrored core tail then holds 3.0 mA even when a low gate bias pushe
 triode, so the swing and the frequency hold while the CPU shares the 1.2 V rail.
 
 A 4-bit binary-weighted MIM bank on sg13_lv switches steps the band by about 50 MHz, and an
-AC-coupled MOS varactor tunes it with 150 to 200 MHz/V. After enable, a SystemVerilog state
+AC-coupled MOS varactor tunes it with about 150 to 200 MHz/V (section 4.3). After enable, a SystemVerilog state
 machine counts the LO divided by 16 against a 50 MHz reference and sets the band by binary search,
 so that the LO lies within 100 MHz of 4.90 GHz at 0.6 V of tuning at every corner, then raises
 DONE. A CML buffer drives the LO output.
@@ -80,7 +80,8 @@ The IP's pins are listed below. Every CMOS input is a static level or a clock fr
 When EN rises, the reference mirror, the ladder and the replica loop come up together and the
 1 mV of imbalance that stands for noise grows into oscillation. At the slow corner and -40 C the
 amplitude is within 10 % of its final value 32 ns after EN, and so is the core current averaged
-over 1 ns. The current overshoots to 4.38 mA while the amplitude builds (`make startup-record`,
+over 1 ns, and the current overshoots to 4.38 mA while the amplitude builds (`startup` in the
+sign-off run). The plot below is from the start-up record (`make startup-record`,
 runs/startup_ss_1p14V_m40C.txt).
 
 ![start-up](startup.png)
@@ -229,9 +230,10 @@ whole-IP deck's fixed 2.8 ps step): two chains of codes in which bits only turn 
 1100, 1110, 1111 and 0001, 0011, 0111), code 1111 at VTUNE 0.2 and 1.0 V, and at the supply plus
 60 mV. The comparison runs are six other chains that cover all 16 codes at 0.6 V, through the
 whole-IP deck's 1 kohm loop filter, and code 0111 at 0.4 and 0.8 V. Eight of the 16 codes are
-also fit codes, measured there in other runs with another history. The comparison gives a worst
-error of 0.185 to 0.192 % over the 16 codes and 0.008 to 0.163 % at the calibrated code (budget
-0.1 %, missed at ss-40 and ff), and 0.05 to 0.32 % at the two tuning voltages.
+also fit codes, measured there in other runs with another history. In the sign-off run
+(runs/signoff_figures.txt) the comparison gives a worst error of 0.185 to 0.192 % over the 16
+codes and 0.008 to 0.163 % at the calibrated code (budget 0.1 %, missed at ss-40 and ff), and
+0.05 to 0.32 % at the two tuning voltages.
 
 ## 9. Calibration on transistors
 
