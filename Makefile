@@ -15,7 +15,7 @@ CORNER     ?= tt_1p20V_27C
 RTL        := rtl/vco_cal.sv
 COSIM      := sim/vco_cal_cosim.sv
 
-.PHONY: all build layout layout-png rules crossings search fit-record startup-record logic-flow iref-open script-test logic-image logic-test signoff demo search bench lock clean help
+.PHONY: all build layout layout-png rules crossings vct-map search fit-record startup-record logic-flow iref-open script-test logic-image logic-test signoff demo search bench lock clean help
 
 help:
 	@echo "make build       build what the benches need (the logic's Icarus image)"
@@ -27,6 +27,7 @@ help:
 	@echo "make bench B=core [CORNER=...]  one bench at one corner while designing"
 	@echo "make search      one full binary search on transistors at typical, recorded in runs/"
 	@echo "make fit-record  the model's fit at six corners, written to model/fit_record.json"
+	@echo "make vct-map     the centre-tap study map at every corner and crossing, recorded in runs/"
 
 all: build
 
@@ -105,6 +106,16 @@ crossings: build
 	{ echo "Short benches at the crossings, made by: make crossings ($(CROSS_CMD) --out build/crossings)"; \
 	  echo "Commit: $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ', with uncommitted changes')"; \
 	  echo; $(CROSS_CMD) --out build/crossings; } > runs/crossings.txt 2>&1; cat runs/crossings.txt
+
+# The centre-tap map, a study outside the product (study/vct_map.sp): the tank with its tap on a
+# bench source, the gate bias and coupling moved, at every locked corner and crossing; recorded
+# in runs/vct_map.txt with its CPU time (about 25 CPU-min).
+MAP_CMD := signoff sim study/vct_map.toml vct_map --samples 0 -j 1
+vct-map: build
+	/usr/bin/time -f '%U %S' -o build/map.cpu $(MAP_CMD) --out build/map
+	$(PYTHON) scripts/map_record.py build/map "make vct-map ($(MAP_CMD))" \
+	  $$(awk 'END {print $$1 + $$2}' build/map.cpu) > build/vct_map.txt
+	mv build/vct_map.txt runs/vct_map.txt; cat runs/vct_map.txt
 
 # The model's fit record, read by the logic's bench (fsm_bench): the model bench at both ends of
 # the temperature range for each process (model/record.toml), about 45 CPU-min.

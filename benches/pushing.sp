@@ -21,12 +21,10 @@ Iiref iref 0 300u
 
 .include benches/vco_tank_stimulus.inc
 
-.save v(b0) v(b1) v(b2) v(b3) v(lon) v(lop) v(tn) v(tp) v(vtune) v(xtank.rep) v(xtank.xbuf.gn) v(xtank.xbuf.gp) v(xtank.xbuf.s) v(xtank.xcore.a0) v(xtank.xcore.a1) v(xtank.xcore.a2) v(xtank.xcore.a3) v(xtank.xcore.bn0) v(xtank.xcore.bn1) v(xtank.xcore.bn2) v(xtank.xcore.bn3) v(xtank.xcore.cs) v(xtank.xcore.csr) v(xtank.xcore.gn) v(xtank.xcore.gp) v(xtank.xvar.gvn) v(xtank.xvar.gvp)
-.save v(vdd) v(en_s)
+* the device-voltage nodes are saved by the stimulus
+.save v(tp) v(tn) v(vdd) v(en_s)
 
 .control
-define vpk(x, y) vecmax(abs(x - y))
-
 *==== runs: code, supply (0 vlo, 1 vhi), kick time ============================
 * code 0000 at vlo, then again with the kick 0.1003 ns later (the null pair: the waveform
 * moves against the fixed time grid, so the two runs differ in their numerics), code 0000 at
@@ -45,8 +43,6 @@ let rtk[1] = 0.6003e-9
 let fr = 0*vector(5) - 1
 let vs = 0*vector(5) - 1
 let vnom = -1
-let stress_worst = -1
-set stress_dev = none
 * kept across the runs' plots
 let tw = -1
 let tend = -1
@@ -127,60 +123,9 @@ while r lt 5
   let fcur = fr[r]
   echo "pushing run $&r: code $&cc, supply $&vsup V, window from $&tw s, f $&fcur Hz, amplitude $&amp V"
 
-  * device voltages over this run, every device on TP/TN and in the tails (RV-1, RV-13)
-  let vz = 0*time
-  let st = vector(38)
-  let st[0] = vpk(v(tp), v(xtank.xcore.cs))
-  let st[1] = vpk(v(xtank.xcore.gp), v(tp))
-  let st[2] = vpk(v(xtank.xcore.gp), v(xtank.xcore.cs))
-  let st[3] = vpk(v(tn), v(xtank.xcore.cs))
-  let st[4] = vpk(v(xtank.xcore.gn), v(tn))
-  let st[5] = vpk(v(xtank.xcore.gn), v(xtank.xcore.cs))
-  let st[6] = vpk(v(xtank.rep), v(xtank.xcore.csr))
-  let st[7] = vpk(v(xtank.xcore.gp), v(xtank.rep))
-  let st[8] = vpk(v(xtank.xcore.gp), v(xtank.xcore.csr))
-  let st[9] = vpk(v(xtank.rep), v(xtank.xcore.csr))
-  let st[10] = vpk(v(xtank.xcore.gn), v(xtank.rep))
-  let st[11] = vpk(v(xtank.xcore.gn), v(xtank.xcore.csr))
-  let st[12] = vpk(v(xtank.xcore.cs), vz)
-  let st[13] = vpk(v(xtank.rep), v(xtank.xcore.cs))
-  let st[14] = vpk(v(xtank.rep), vz)
-  let st[15] = vpk(v(xtank.xcore.csr), vz)
-  let st[16] = vpk(v(xtank.rep), v(xtank.xcore.csr))
-  let st[17] = vpk(v(xtank.rep), vz)
-  let st[18] = vpk(v(xtank.xcore.a0), v(xtank.xcore.bn0))
-  let st[19] = vpk(v(b0), v(xtank.xcore.a0))
-  let st[20] = vpk(v(b0), v(xtank.xcore.bn0))
-  let st[21] = vpk(v(xtank.xcore.a1), v(xtank.xcore.bn1))
-  let st[22] = vpk(v(b1), v(xtank.xcore.a1))
-  let st[23] = vpk(v(b1), v(xtank.xcore.bn1))
-  let st[24] = vpk(v(xtank.xcore.a2), v(xtank.xcore.bn2))
-  let st[25] = vpk(v(b2), v(xtank.xcore.a2))
-  let st[26] = vpk(v(b2), v(xtank.xcore.bn2))
-  let st[27] = vpk(v(xtank.xcore.a3), v(xtank.xcore.bn3))
-  let st[28] = vpk(v(b3), v(xtank.xcore.a3))
-  let st[29] = vpk(v(b3), v(xtank.xcore.bn3))
-  let st[30] = vpk(v(xtank.xvar.gvp), v(vtune))
-  let st[31] = vpk(v(xtank.xvar.gvn), v(vtune))
-  let st[32] = vpk(v(lon), v(xtank.xbuf.s))
-  let st[33] = vpk(v(xtank.xbuf.gp), v(lon))
-  let st[34] = vpk(v(xtank.xbuf.gp), v(xtank.xbuf.s))
-  let st[35] = vpk(v(lop), v(xtank.xbuf.s))
-  let st[36] = vpk(v(xtank.xbuf.gn), v(lop))
-  let st[37] = vpk(v(xtank.xbuf.gn), v(xtank.xbuf.s))
-  let sv = vecmax(st)
-  let k = 0
-  set sw = none
-  foreach nm M1:V_DS M1:V_GD M1:V_GS M2:V_DS M2:V_GD M2:V_GS MR1:V_DS MR1:V_GD MR1:V_GS MR2:V_DS MR2:V_GD MR2:V_GS MT:V_DS MT:V_GD MT:V_GS MTR:V_DS MTR:V_GD MTR:V_GS SW0:V_DS SW0:V_GD SW0:V_GS SW1:V_DS SW1:V_GD SW1:V_GS SW2:V_DS SW2:V_GD SW2:V_GS SW3:V_DS SW3:V_GD SW3:V_GS MVP:V_GS MVN:V_GS BUF1:V_DS BUF1:V_GD BUF1:V_GS BUF2:V_DS BUF2:V_GD BUF2:V_GS
-    if st[k] eq sv
-      set sw = $nm
-    end
-    let k = k + 1
-  end
-  if sv gt stress_worst
-    let stress_worst = sv
-    set stress_dev = "$sw"
-  end
+  * device voltages over this run; settled in its frequency window
+  set stress_win = ( $&tw $&tend )
+  source benches/stress.inc
   let r = r + 1
 end
 
@@ -203,15 +148,14 @@ else
   * 1.26 V), for the band's ends (RV-3)
   let f0000_ghz = (fr[0] + (vnom - vs[0])/dv0*(fr[2] - fr[0]))/1e9
   let f1111_ghz = (fr[3] + (vnom - vs[3])/dv15*(fr[4] - fr[3]))/1e9
-  let stress_v = stress_worst
   echo "f0000_ghz = $&f0000_ghz"
   echo "f1111_ghz = $&f1111_ghz"
   echo "push0000_mhz_per_v = $&p0"
   echo "push1111_mhz_per_v = $&p15"
   echo "mhz_per_v = $&pw"
   echo "null_mhz_per_v = $&null_mhz_per_v"
-  echo "stress_v = $&stress_v"
-  echo "stress_v worst device: $stress_dev"
+  set stress_report
+  source benches/stress.inc
 end
 .endc
 .end

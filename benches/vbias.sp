@@ -3,7 +3,8 @@ vbias: vco_tank oscillating at VB 00, 01, 10, 11 - core current against the gate
 * vbias.sp  core current over the four gate-bias codes
 *******************************************************************************
 * No frequency is measured here, so the step is the simulator's own, capped at 5 ps (a peak
-* read low by < 0.3%); vectors are put on a 5 ps grid by linearize.
+* read low by < 0.3%). stress_v covers the whole run, stress_margin_v the last 15 ns of each
+* code.
 .param ten=2n en0=0 tedge=100p tk=10n code=8
 .include spice/vco_tank.spice
 
@@ -20,8 +21,8 @@ Iiref iref 0 300u
 
 .include benches/vco_tank_stimulus.inc
 
-.save i(l.xtank.xcoil.lp) i(l.xtank.xcoil.ln)
-.save v(b0) v(b1) v(b2) v(b3) v(lon) v(lop) v(tn) v(tp) v(vtune) v(xtank.rep) v(xtank.xbuf.gn) v(xtank.xbuf.gp) v(xtank.xbuf.s) v(xtank.xcore.a0) v(xtank.xcore.a1) v(xtank.xcore.a2) v(xtank.xcore.a3) v(xtank.xcore.bn0) v(xtank.xcore.bn1) v(xtank.xcore.bn2) v(xtank.xcore.bn3) v(xtank.xcore.cs) v(xtank.xcore.csr) v(xtank.xcore.gn) v(xtank.xcore.gp) v(xtank.xvar.gvn) v(xtank.xvar.gvp)
+* the device-voltage nodes are saved by the stimulus
+.save i(l.xtank.xcoil.lp) i(l.xtank.xcoil.ln) v(tp) v(tn)
 .tran 5p 140n
 
 .control
@@ -43,58 +44,11 @@ meas tran i11 avg icore from=125n to=140n
 * still oscillating at the lowest gate bias
 meas tran a11 max vd from=125n to=140n
 
-*==== device voltages over the whole run ======================================
-* every device on TP/TN and in the tails, all four codes (RV-1, RV-13)
-define vpk(x, y) vecmax(abs(x - y))
-let vz = 0*time
-let st = vector(38)
-let st[0] = vpk(v(tp), v(xtank.xcore.cs))
-let st[1] = vpk(v(xtank.xcore.gp), v(tp))
-let st[2] = vpk(v(xtank.xcore.gp), v(xtank.xcore.cs))
-let st[3] = vpk(v(tn), v(xtank.xcore.cs))
-let st[4] = vpk(v(xtank.xcore.gn), v(tn))
-let st[5] = vpk(v(xtank.xcore.gn), v(xtank.xcore.cs))
-let st[6] = vpk(v(xtank.rep), v(xtank.xcore.csr))
-let st[7] = vpk(v(xtank.xcore.gp), v(xtank.rep))
-let st[8] = vpk(v(xtank.xcore.gp), v(xtank.xcore.csr))
-let st[9] = vpk(v(xtank.rep), v(xtank.xcore.csr))
-let st[10] = vpk(v(xtank.xcore.gn), v(xtank.rep))
-let st[11] = vpk(v(xtank.xcore.gn), v(xtank.xcore.csr))
-let st[12] = vpk(v(xtank.xcore.cs), vz)
-let st[13] = vpk(v(xtank.rep), v(xtank.xcore.cs))
-let st[14] = vpk(v(xtank.rep), vz)
-let st[15] = vpk(v(xtank.xcore.csr), vz)
-let st[16] = vpk(v(xtank.rep), v(xtank.xcore.csr))
-let st[17] = vpk(v(xtank.rep), vz)
-let st[18] = vpk(v(xtank.xcore.a0), v(xtank.xcore.bn0))
-let st[19] = vpk(v(b0), v(xtank.xcore.a0))
-let st[20] = vpk(v(b0), v(xtank.xcore.bn0))
-let st[21] = vpk(v(xtank.xcore.a1), v(xtank.xcore.bn1))
-let st[22] = vpk(v(b1), v(xtank.xcore.a1))
-let st[23] = vpk(v(b1), v(xtank.xcore.bn1))
-let st[24] = vpk(v(xtank.xcore.a2), v(xtank.xcore.bn2))
-let st[25] = vpk(v(b2), v(xtank.xcore.a2))
-let st[26] = vpk(v(b2), v(xtank.xcore.bn2))
-let st[27] = vpk(v(xtank.xcore.a3), v(xtank.xcore.bn3))
-let st[28] = vpk(v(b3), v(xtank.xcore.a3))
-let st[29] = vpk(v(b3), v(xtank.xcore.bn3))
-let st[30] = vpk(v(xtank.xvar.gvp), v(vtune))
-let st[31] = vpk(v(xtank.xvar.gvn), v(vtune))
-let st[32] = vpk(v(lon), v(xtank.xbuf.s))
-let st[33] = vpk(v(xtank.xbuf.gp), v(lon))
-let st[34] = vpk(v(xtank.xbuf.gp), v(xtank.xbuf.s))
-let st[35] = vpk(v(lop), v(xtank.xbuf.s))
-let st[36] = vpk(v(xtank.xbuf.gn), v(lop))
-let st[37] = vpk(v(xtank.xbuf.gn), v(xtank.xbuf.s))
-let sv = vecmax(st)
-let k = 0
-set sw = none
-foreach nm M1:V_DS M1:V_GD M1:V_GS M2:V_DS M2:V_GD M2:V_GS MR1:V_DS MR1:V_GD MR1:V_GS MR2:V_DS MR2:V_GD MR2:V_GS MT:V_DS MT:V_GD MT:V_GS MTR:V_DS MTR:V_GD MTR:V_GS SW0:V_DS SW0:V_GD SW0:V_GS SW1:V_DS SW1:V_GD SW1:V_GS SW2:V_DS SW2:V_GD SW2:V_GS SW3:V_DS SW3:V_GD SW3:V_GS MVP:V_GS MVN:V_GS BUF1:V_DS BUF1:V_GD BUF1:V_GS BUF2:V_DS BUF2:V_GD BUF2:V_GS
-  if st[k] eq sv
-    set sw = $nm
-  end
-  let k = k + 1
-end
+*==== device voltages ========================================================
+* every terminal pair of every listed device over the run; settled in each code's window
+set stress_win = ( 35n 50n 65n 80n 95n 110n 125n 140n )
+source benches/stress.inc
+
 let bad = (i00 lt 0) + (i01 lt 0) + (i10 lt 0) + (i11 lt 0) + (a11 lt 0.2)
 if bad gt 0
   echo "vbias: a measurement failed or the core stopped; no figure printed"
@@ -115,9 +69,8 @@ else
   echo "icore_vb10_ma = $&icore_vb10_ma"
   echo "icore_vb11_ma = $&icore_vb11_ma"
   echo "icore_change_pct = $&icore_change_pct"
-  let stress_v = sv
-  echo "stress_v = $&stress_v"
-  echo "stress_v worst device: $sw"
+  set stress_report
+  source benches/stress.inc
 end
 .endc
 .end

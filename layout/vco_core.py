@@ -230,9 +230,9 @@ def mim(x, y, size):
 
 #==== floorplan ================================================================
 X0 = 6.0                 # left edge of the tail row
-TAIL_Y = 4.0
+TAIL_Y = 2.0
 PAIR_Y = (13.0, 20.5)
-TAPS = [(0.3, 1.3), (7.5, 8.5), (17.0, 18.0), (24.5, 25.5)]
+TAPS = [(-1.7, -0.7), (7.5, 8.5), (17.0, 18.0), (24.5, 25.5)]
 
 tail_pitch = TAIL_NG * (TAIL_L + 0.38) + 0.30
 tail_w = 13 * tail_pitch + 12 * 0.6
@@ -312,16 +312,16 @@ d.via("Metal2", "Metal3", csr_x, tail["CSR"][0][2], rotate=True)
 d.label("REP", "Metal3", rep_x - 0.14, 10.0, rep_x + 0.14, 11.0)
 
 #==== tail cap CT under the rows ===============================================
-CT_Y = -4.4 - MIM_CT
+CT_Y = -6.4 - MIM_CT
 mim(X0, CT_Y, MIM_CT)
 for x in (CS_L, CS_R):
-    d.vwire("Metal3", x, tail["CS"][0][2], -1.6, RAIL)
-    d.via("Metal3", "TopMetal1", x, -1.6)
-    d.box("TopMetal1", x - 0.82, -1.6, x + 0.82, -4.6)
+    d.vwire("Metal3", x, tail["CS"][0][2], -3.6, RAIL)
+    d.via("Metal3", "TopMetal1", x, -3.6)
+    d.box("TopMetal1", x - 0.82, -3.6, x + 0.82, -6.6)
 for x in (VSS_L, VSS_R):
-    d.vwire("Metal3", x, -5.0, 50.0, RAIL)
-    d.via("Metal3", "Metal5", x, -5.0)
-    d.hwire("Metal5", x, X0 + 1.0 if x < XC else X0 + MIM_CT - 1.0, -5.0, 0.6)
+    d.vwire("Metal3", x, -7.0, 50.0, RAIL)
+    d.via("Metal3", "Metal5", x, -7.0)
+    d.hwire("Metal5", x, X0 + 1.0 if x < XC else X0 + MIM_CT - 1.0, -7.0, 0.6)
 
 #==== REP and CSR caps, bias resistors ===========================================
 CAP_Y = 31.5

@@ -28,4 +28,11 @@ XN1   Z    Y    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u
 XP1   Z    Y    VDD  VDD  sg13_lv_pmos  w=2u  l=0.13u
 XN2   OUT  Z    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u
 XP2   OUT  Z    VDD  VDD  sg13_lv_pmos  w=2u  l=0.13u
+
+*==== estimated wire loads ====================================================
+* about 0.2 fF/um; A and Y ~10 um between the pair and the mirror, S and Z ~5 um
+XCWA   A    VSS  cparasitic  c=2f
+XCWY   Y    VSS  cparasitic  c=2f
+XCWS   S    VSS  cparasitic  c=1f
+XCWZ   Z    VSS  cparasitic  c=1f
 .ends cml2cmos

@@ -27,6 +27,14 @@ XM6   SB   CKB  T    VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=2
 * tail: 5 NB units (five 2u x 0.5u fingers) = 500 uA. With 4 units the tail sat in triode at
 * ss 1.14 V and the second divider's swing was too small to clock the next (RV-4).
 XMT   T    NB   VSS  VSS  sg13_lv_nmos  w=10u  l=0.5u   ng=5
+
+* estimated wire loads, about 0.2 fF/um: Q/QB ~10 um over the load, both pairs and on to the
+* other latch's gates; SA, SB and T ~5 um
+XCWQ   Q    VSS  cparasitic  c=2f
+XCWQB  QB   VSS  cparasitic  c=2f
+XCWSA  SA   VSS  cparasitic  c=1f
+XCWSB  SB   VSS  cparasitic  c=1f
+XCWT   T    VSS  cparasitic  c=1f
 .ends cml_div2_latch
 
 *==== divider ================================================================

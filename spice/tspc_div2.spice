@@ -32,4 +32,14 @@ XN5   N4   Y    VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u
 * edges. A stage draws ~20 uA at 1.4 GHz (CV^2f); the budget for both is 300 uA.
 XN6   OUT  Q    VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 XP6   OUT  Q    VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u
+
+*==== estimated wire loads ====================================================
+* about 0.2 fF/um; Q ~10 um back to stage 1 and on to the output inverter, the other inner
+* nodes ~5 um
+XCWQ   Q    VSS  cparasitic  c=2f
+XCWX   X    VSS  cparasitic  c=1f
+XCWY   Y    VSS  cparasitic  c=1f
+XCWP1  P1   VSS  cparasitic  c=1f
+XCWN2  N2   VSS  cparasitic  c=1f
+XCWN4  N4   VSS  cparasitic  c=1f
 .ends tspc_div2

@@ -27,4 +27,12 @@ XMVN  VTUNE  GVN  VTUNE  VSS  sg13_lv_nmos  w=56u  l=0.5u  ng=28
 * tens of ns (notes, failure 3). Tank loading ~2% of its loss (the gate sees ~0.7 of TP).
 XRVP  VVAR   GVP  VSS  rppd  w=0.5u  l=19u
 XRVN  VVAR   GVN  VSS  rppd  w=0.5u  l=19u
+
+*==== estimated wire loads ====================================================
+* about 0.2 fF/um; GVP/GVN ~15 um from the coupling cap to the gate fingers, VTUNE ~30 um over
+* both devices' fingers, VVAR ~20 um to both bias resistors
+XCWGP  GVP    VSS  cparasitic  c=3f
+XCWGN  GVN    VSS  cparasitic  c=3f
+XCWVT  VTUNE  VSS  cparasitic  c=6f
+XCWVV  VVAR   VSS  cparasitic  c=4f
 .ends varactor

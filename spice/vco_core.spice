@@ -29,9 +29,10 @@ XRB1 VBIAS GP VSS rppd w=0.5u l=19u
 XRB2 VBIAS GN VSS rppd w=0.5u l=19u
 
 *==== core tail ===============================================================
-* Unit w=8u l=0.35u ng=4, 300 uA a unit, ten units; L for matching to MTR and output resistance,
-* W for V_DSAT ~ 0.15 V at the pair's low common source.
-XMT CS REP VSS VSS sg13_lv_nmos w=80u l=0.35u ng=40
+* Unit w=16u l=0.35u ng=4, 300 uA a unit, ten units; L for matching to MTR and output resistance.
+* W sets V_DSAT ~ 0.1 V to keep the tail out of triode with CS near 0.15 V on the regulated
+* centre tap at VB 11.
+XMT CS REP VSS VSS sg13_lv_nmos w=160u l=0.35u ng=40
 * CT 4 pF (51.6 x 51.6 um) holds CS over a cycle, so the pair conducts in class-C pulses.
 XCT CS VSS cap_cmim w=51.6u l=51.6u
 
@@ -39,11 +40,11 @@ XCT CS VSS cap_cmim w=51.6u l=51.6u
 * One pair unit a side on the pair's AC-coupled gates, one tail unit, CT/10.
 XMR1 REP GP CSR VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XMR2 REP GN CSR VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XMTR CSR REP VSS VSS sg13_lv_nmos w=8u l=0.35u ng=4
+XMTR CSR REP VSS VSS sg13_lv_nmos w=16u l=0.35u ng=4
 XCTR CSR VSS cap_cmim w=16.3u l=16.3u
-* REP decoupling 0.3 pF (14.1 x 14.1 um): with the 11 tail gates (~0.3 pF) it sets the replica
-* loop's dominant pole (gm_TR / C_REP ~ 0.8 GHz); the CSR pole (gm_R / CTR ~ 2.4 GHz) sits ~3x
-* above it. Small, so REP comes down quickly from VDD when VBIAS rises at enable.
+* REP decoupling 0.3 pF (14.1 x 14.1 um): with the 11 tail gates (~0.6 pF since the tail was
+* widened) it sets the replica loop's dominant pole; the CSR pole (gm_R / CTR ~ 2.4 GHz) sits
+* well above it. Small, so REP rises quickly to its operating value at the tail's release.
 XCREP REP VSS cap_cmim w=14.1u l=14.1u
 
 *==== fixed tank capacitance ==================================================
