@@ -109,7 +109,7 @@ crossings: build
 
 # The centre-tap map, a study outside the product (study/vct_map.sp): the tank with its tap on a
 # bench source, the gate bias and coupling moved, at every locked corner and crossing; recorded
-# in runs/vct_map.txt with its CPU time (about 25 CPU-min).
+# in runs/vct_map.txt with its CPU time (about 30 CPU-min).
 MAP_CMD := signoff sim study/vct_map.toml vct_map --samples 0 -j 1
 vct-map: build
 	/usr/bin/time -f '%U %S' -o build/map.cpu $(MAP_CMD) --out build/map

@@ -96,17 +96,18 @@ XST   std  stg  0    0  sg13_lv_nmos  w=80u  l=0.35u  ng=40
 .tran 2p 16n 0 2p
 
 .control
-* points: VCT from 0.75 to 1.05 V at the ladder's own gate bias, then at VCT 0.85 V the gate bias
-* 0.1 V lower, the coupling lowered and raised, and the coil at 1.6 nH. Each row: vct boff cg cx
-* L, then the figures.
-compose vlist values 0.75 0.80 0.85 0.90 0.95 1.05 0.85 0.85 0.85 0.85
-compose blist values 0    0    0    0    0    0    0.1  0    0    0
-compose glist values 0    0    0    0    0    0    0    60e-15 0  0
-compose xlist values 0    0    0    0    0    0    0    0    30e-15 0
-compose llist values 1    1    1    1    1    1    1    1    1    0.8
+* points: VCT from 0.75 to 1.05 V at the ladder's VB 00 tap; the gate bias lowered by 0.1 and
+* 0.2 V at VCT 0.85 V, and by 0.15 V (the VB 11 tap) at the law's cold and hot ends, 0.80 and
+* 0.95 V; at VCT 0.85 V the coupling lowered and raised, and the coil at 1.6 nH. Each row: vct
+* boff cg cx L, then the figures.
+compose vlist values 0.75 0.80 0.85 0.90 0.95 1.05 0.85 0.85 0.80 0.95 0.85   0.85   0.85
+compose blist values 0    0    0    0    0    0    0.1  0.2  0.15 0.15 0      0      0
+compose glist values 0    0    0    0    0    0    0    0    0    0    60e-15 0      0
+compose xlist values 0    0    0    0    0    0    0    0    0    0    0      30e-15 0
+compose llist values 1    1    1    1    1    1    1    1    1    1    1      1      0.8
 set npt = 0
 echo "map: vct_v boff_v cg_f cx_f l_nh | drain_pk_v trough_v gate_pk_v swing_vpk | pair_vds_gpk_v pair_vdsat_gpk_v regime | cs_v tail_vdsat_v tail_margin_v gap_mv | icore_ma f_ghz settled"
-foreach pt 0 1 2 3 4 5 6 7 8 9
+foreach pt 0 1 2 3 4 5 6 7 8 9 10 11 12
   let pv = vlist[$pt]
   let pb = blist[$pt]
   let pcg = glist[$pt] + 1e-18
