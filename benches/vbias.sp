@@ -3,19 +3,20 @@ vbias: vco_tank oscillating at VB 00, 01, 10, 11 - core current against the gate
 * vbias.sp  core current over the four gate-bias codes
 *******************************************************************************
 * No frequency is measured here, so the step is the simulator's own, capped at 5 ps (a peak
-* read low by < 0.3%). stress_v covers the whole run, stress_margin_v the last 15 ns of each
-* code.
-.param ten=2n en0=0 tedge=100p tk=10n code=8
+* read low by < 0.3%). stress_v covers the whole run, stress_margin_v each code's window.
+* The run starts from the operating point with EN high and a kick at 0.5 ns, as `core` does:
+* from EN low the tails are released ~30 ns after EN, so a first window of 35-50 ns caught the
+* start-up (start-up is the startup bench's).
+.param ten=0.1n en0=1 tedge=100p tk=0.5n code=8
 .include spice/vco_tank.spice
 
 VDD vdd 0 {vdd}
 
-*==== VB1:VB0 00, 01, 10, 11, stepped at 50, 80 and 110 ns ====================
-* EN rises at 2 ns
-* VB0: 0 -> 1 at 50 ns, 1 -> 0 at 80 ns, 0 -> 1 at 110 ns; VB1: 0 -> 1 at 80 ns
-Vvb0 vb0_s 0 PWL(0 0 50n 0 {50n+tedge} {vdd} 80n {vdd} {80n+tedge} 0 110n 0 {110n+tedge} {vdd})
+*==== VB1:VB0 00, 01, 10, 11, stepped at 30, 60 and 90 ns =====================
+* VB0: 0 -> 1 at 30 ns, 1 -> 0 at 60 ns, 0 -> 1 at 90 ns; VB1: 0 -> 1 at 60 ns
+Vvb0 vb0_s 0 PWL(0 0 30n 0 {30n+tedge} {vdd} 60n {vdd} {60n+tedge} 0 90n 0 {90n+tedge} {vdd})
 Rvb0 vb0_s vb0 50
-Vvb1 vb1_s 0 PWL(0 0 80n 0 {80n+tedge} {vdd})
+Vvb1 vb1_s 0 PWL(0 0 60n 0 {60n+tedge} {vdd})
 Rvb1 vb1_s vb1 50
 Iiref iref 0 300u
 
@@ -23,30 +24,30 @@ Iiref iref 0 300u
 
 * the device-voltage nodes are saved by the stimulus
 .save i(l.xtank.xcoil.lp) i(l.xtank.xcoil.ln) v(tp) v(tn)
-.tran 5p 140n
+.tran 5p 120n
 
 .control
 run
 let icore = i(l.xtank.xcoil.ln) - i(l.xtank.xcoil.lp)
 let vd = v(tp) - v(tn)
 
-*==== last 15 ns of each code =================================================
+*==== windows: 18-30 ns, then the last 15 ns of each later code ===============
 * sentinels: a failed measure keeps them, and then nothing is printed
 let i00 = -1
 let i01 = -1
 let i10 = -1
 let i11 = -1
 let a11 = -1
-meas tran i00 avg icore from=35n to=50n
-meas tran i01 avg icore from=65n to=80n
-meas tran i10 avg icore from=95n to=110n
-meas tran i11 avg icore from=125n to=140n
+meas tran i00 avg icore from=18n to=30n
+meas tran i01 avg icore from=45n to=60n
+meas tran i10 avg icore from=75n to=90n
+meas tran i11 avg icore from=105n to=120n
 * still oscillating at the lowest gate bias
-meas tran a11 max vd from=125n to=140n
+meas tran a11 max vd from=105n to=120n
 
 *==== device voltages ========================================================
 * every terminal pair of every listed device over the run; settled in each code's window
-set stress_win = ( 35n 50n 65n 80n 95n 110n 125n 140n )
+set stress_win = ( 18n 30n 45n 60n 75n 90n 105n 120n )
 source benches/stress.inc
 
 let bad = (i00 lt 0) + (i01 lt 0) + (i10 lt 0) + (i11 lt 0) + (a11 lt 0.2)

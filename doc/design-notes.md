@@ -486,3 +486,82 @@ reject windows below ~150 MHz (count ~100) or above ~550 MHz of DIV16. DIV16 sta
 ~13 ns after the gate opens is still accepted, at a cost of up to 4 counts. These thresholds
 were worked out from the parameters and are covered by the logic's cocotb cases at their
 named values only.
+
+## The tank on its own regulated rail
+
+With the coil's centre tap on VDD the pair's drain swung around VDD to 1.9-2.3 V against its
+bulk, past the kit's 1.6 V rating of every lv terminal pair. The tap now sits on VCT, the output
+of `tank_reg` (a follower regulator from VDD), which follows `vct_ref` (a bandgap-family reference
+with a positive temperature coefficient). Figures here are `signoff sim` design runs of one bench
+at one corner (`--samples 0 -j 1`) on the extracted core unless marked schematic; the sign-off
+figures of record are in the datasheet.
+
+### The map and the control law
+
+`make vct-map` (study/vct_map.sp, recorded in runs/vct_map.txt) puts the tap on a bench source and
+moves the gate bias, the gate coupling and the coil at the four locked corners and the four
+crossings. The tank is voltage-limited at every point: at its gate's peak the pair is in triode
+(V_DS 0.02-0.26 V against V_DSAT ~0.3 V), the drain's trough follows the common source, and the
+drain's peak rises about 1.9 V per volt of VCT. It is highest at -40 C, where the coil's Q is 15.6.
+At VCT 0.85 V the drain reaches 1.54 V at ff_1p26V_m40C, while the swing at ss_1p14V_85C is only
+0.86 V; a 0.92 V swing there needs VCT 0.95 V, which gives 1.72 V at ff_1p26V_m40C. No fixed VCT
+serves both ends, so VCT follows temperature: 0.80 V at -40 C, 0.88 V at 27 C and 0.95 V at 85 C.
+Lowering the gate bias by 0.1 V raised the swing and the drain's peak by 0.04-0.05 V and cost 2-5 %
+of the core current through the core-replica gap; lowering the coupling (60 fF to VSS on each gate)
+stopped the oscillation at 85 C; a 1.6 nH coil moved the drain's peak by less than 0.01 V. The gate
+bias was therefore not lowered. A saturated pair at its gate's peak, which the plan asks for at
+typical and at 85 C, is out of reach with 3.0 mA on this coil: at typical the current-limited swing
+is at least 1.4 V, so the drain's trough would sit near 0.2 V with its peak above 1.6 V. The pair
+is voltage-limited at every corner and `core` prints its margin (pair_vds_margin_mv).
+
+### Design failures met, cause and fix
+
+1. **The core current fell 8.9 % across the gate-bias codes at ff_1p26V_m40C** (2.875 / 2.641 mA at
+   VB 00 / 11, `core` on the first integrated tank). Cause: the lower tap lowers the drain's trough
+   and with it the common source CS, so at VB 11 the tail ran in triode with a core-replica gap of
+   -59 mV. Fix: the tail and the replica tail twice as wide (V_DSAT ~0.1 V) and the gate-bias ladder
+   one 50 mV step higher at every code, with VVAR left on its own tap at its old voltage. Schematic
+   runs at ff_1p26V_m40C / ss_1p14V_m40C: 2.951 / 2.751 and 2.791 / 2.657 mA with the ladder alone,
+   2.997 / 2.859 and 2.840 / 2.755 mA with both (scratch configurations, not kept).
+2. **REP was driven to VDD while the ladder rose** (RV-17: 4.9 mA peak at ff_1p26V_m40C). With REP
+   released 16 ns after EN and VCT still on VDD the peak was still 4.06 / 4.75 mA (1.36 / 1.60 of
+   settled, VB 00 / 11, `startup` at ff_1p26V_m40C): the tail cap CT discharges into the pair
+   while the amplitude grows. On the regulated tap, whose swing is smaller, the peak is 1.06-1.20
+   of settled (`startup` at ss_1p14V_m40C, ff_1p26V_m40C, ss_1p14V_85C). The release is a timer,
+   ~30 ns after EN, so that VREF and VCT are up first.
+3. **The first regulator settled slowly and overshot** (VCT 23-58 mV over its final value, drained
+   only by the 100 uA bleeder; the tail's turn-on drooped VCT 3.2-4.4 %). Cause: the lag network's
+   capacitor wound up while VCT slewed into 300 pF, and the loop's gain near crossover is only ~5.
+   Fix: a start-up load on VCT (2-3 mA, fading with ~60 ns) that keeps the loop at its loaded
+   bandwidth and drains an overshoot, and a wider gate driver. Overshoot 4-22 mV; the droop stays
+   1.2-4.4 % (`reg_loop`), over the 2 % budget: ~0.6-1 nF or a faster pass gate would be needed.
+4. **The reference overshot by up to 46 % and settled in 25-31 ns.** The buffer rang with the noise
+   filter's capacitor on its output during the bypass. Fixes: the start-up pull-down released one
+   inverter delay before the replica diode, the replica diode switched at its drain, a 0.1 pF kick
+   that pre-charges the HBT junctions, the bypass closed only after the core has started, and a
+   start-up boost that ends after the bypass. No overshoot; settled in 13.5-24.4 ns (`vct_ref`).
+5. **A MOS filter capacitor leaked 42 mV across the 6 Mohm filter at 85 C**; MIM instead. The
+   filter resistor's uncharged capacitance to the substrate pulled VREF 4 % low for microseconds;
+   taps along it are charged during the bypass. Bypass switches driven straight from the delay node
+   opened at ss -40 C with VREF 25 % short; ending the start-up current with the bypass pushed VREF
+   7 % high. Each was mended in `vct_ref` as above.
+6. **VDD reached VREF through the bypass switches** (in the tank VREF followed VDD at -33.4 dB at
+   1 MHz, VCT at -29.7 dB, `tank_psr` at tt). Cause: the PMOS switches' wells and their gate drive
+   sat on VDD and coupled into the 6 Mohm node. Fix: wells on VREF and the gate drive's pull-ups on
+   VBUF: VREF -36.6 dB, VCT 31.2 dB at tt; 29.3 dB at ss_1p14V_85C (at 1.20 V), where the
+   regulator's own loop gain is least. The row stays pending there.
+7. **The LO buffer's gates sat at VDD** and reached 1.77-1.91 V against the bulk (RV-16). They are
+   biased at ~0.85 V from an rppd / diode / rppd stack inside the block.
+8. **Supply pushing stayed at -27.5 MHz/V at tt** with the regulated tap (`pushing`). Cause: VVAR,
+   the varactor's reference, moves 0.13 V per volt of VDD (AC at the operating point) because the
+   ladder's PMOS source P2 has only ~57 mV of V_SD above its V_DSAT at 1.20 V; at ~180 MHz/V of
+   tuning that is ~24 MHz/V, against ~0.3 MHz/V through the regulated tap (VCT follows VDD at
+   -33 dB, K_CT ~ -15 MHz/V). Attempt: every PMOS mirror device at L = 2 um (a scratch
+   configuration, not kept): -20.3 MHz/V at tt, -7.0 at ff_1p26V_m40C, VVAR 0.091 V/V; not kept, because
+   P0 and P1 would carry ~16 times the gate area on IREF. The 10 MHz/V budget needs a ladder
+   current source with more headroom; the locked 60 MHz/V row holds.
+9. **The start-up bench read the tank's charging current as the tail's start.** While VCT rises
+   the coil carries the common-mode charge of the tank; `startup` now takes the tail's start as
+   the point after which its 1 ns average stays above 10 % of its settled value.
+10. **A sourced control file was read as a new circuit.** ngspice loads a file called with
+    `source` as a deck unless its first line is `*ng_script`; benches/stress.inc starts with it.
