@@ -82,11 +82,19 @@ foreach sel 0 1
   if okrun
     let ph1 = 0
     meas ac ph1 find lph at=$&fu1
+    * the phase of L into (-360, 0]: with twice the tail's gate capacitance on REP it arrives
+    * unwrapped above 0 at some corners
+    if ph1 gt 0
+      let ph1 = ph1 - 360
+    end
     let pm = 180 + ph1
     let fu = fu1
     if fu2 gt 0
       let ph2 = 0
       meas ac ph2 find lph at=$&fu2
+      if ph2 gt 0
+        let ph2 = ph2 - 360
+      end
       if 180 + ph2 lt pm
         let pm = 180 + ph2
         let fu = fu2

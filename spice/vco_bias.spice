@@ -17,20 +17,22 @@ XI1N  VB1B  VB1  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 * The bench sinks 300 uA out of IREF into the PMOS diode P0 (one V_GS below VDD). P1 (1:1)
 * sources 300 uA into REP, the replica drain and tail-gate node in vco_core. P2 and P3 (1:3)
 * feed 100 uA each into the ladder and the NB reference.
-* tests/faults/circuit_rep_mirror_short.patch matches the next seven lines as they stand, so
+* tests/faults/circuit_rep_mirror_short.patch matches the lines around P1 as they stand, so
 * edit them together with it.
-* --- PMOS reference mirror. Unit 20u/0.5u ng=4 for 100 uA (|V_GS| ~ 0.68 V, V_DSAT ~ 0.12 V):
-* L 0.5 um for matching and output resistance; P0 and P1 are 3 units in one device each (1:1).
-XP0 IREF IREF VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
-XP1 REP IREF VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12
+* --- PMOS reference mirror. Unit 80u/0.5u ng=16 for 100 uA: wide for a V_DSAT of ~0.12 V, so P2
+* stays saturated under the ladder's top at 1.14 V, 85 C (a 20 um unit left it 0.06 V above
+* V_DSAT there, VVAR moved 0.3 V per volt of VDD and pushing reached -71 MHz/V); L 0.5 um for
+* matching; P0 and P1 are 3 units in one device each (1:1).
+XP0 IREF IREF VDD VDD sg13_lv_pmos w=240u l=0.5u ng=48
+XP1 REP IREF VDD VDD sg13_lv_pmos w=240u l=0.5u ng=48
 * Ladder leg: gate filtered by rppd 0.5 x 9.5 um (~5 kohm) and 0.1 pF MIM to VDD (8.2 x 8.2 um),
 * tau ~ 1.4 ns with P2's gate: an IREF step reaches VBIAS after the replica loop has moved REP
 * (DR-5), while the ladder's current still settles within a few ns of EN (with 10 kohm, tau was
 * ~3 ns and held the ladder low for 15 ns; notes, failure 3).
 XRF   IREF  PGF   VSS  rppd      w=0.5u  l=9.5u
 XCF   PGF   VDD   cap_cmim  w=8.2u  l=8.2u
-XP2   T0    PGF   VDD  VDD  sg13_lv_pmos  w=20u  l=0.5u  ng=4
-XP3   NB    IREF  VDD  VDD  sg13_lv_pmos  w=20u  l=0.5u  ng=4
+XP2   T0    PGF   VDD  VDD  sg13_lv_pmos  w=80u  l=0.5u  ng=16
+XP3   NB    IREF  VDD  VDD  sg13_lv_pmos  w=80u  l=0.5u  ng=16
 
 *==== enable ==================================================================
 * EN low: PMOS pull-ups take the mirror gates to VDD, so every PMOS leg is off (PU0 carries
@@ -46,10 +48,10 @@ XND2  NB     ENB  VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u
 * REP, and so every tail, is held at VSS until ~30 ns after EN (RV-17): by then VBIAS is on the
 * ladder and the centre tap VCT has settled, so the replica takes REP straight to its operating
 * value instead of the reference mirror driving it to VDD, and the tail's current starts only
-* on a settled VCT. A 5 uA copy of the reference (1u/0.5u, a twentieth of a 100 uA unit) ramps
+* on a settled VCT. A 5 uA copy of the reference (4u/0.5u, a twentieth of a 100 uA unit) ramps
 * 0.25 pF (12.95 x 12.95 um) at ~20 mV/ns to the inverter's threshold; ENB discharges it while EN
 * is low. The slow ramp through the inverter lets ND0 go off gradually, so REP rises in ~2 ns.
-XPD   DLY   IREF  VDD  VDD  sg13_lv_pmos  w=1u    l=0.5u
+XPD   DLY   IREF  VDD  VDD  sg13_lv_pmos  w=4u    l=0.5u
 XCD   DLY   VSS   cap_cmim  w=12.95u l=12.95u
 XDD   DLY   ENB   VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 XRLP  RELB  DLY   VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u
