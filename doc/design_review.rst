@@ -258,8 +258,270 @@ The first review read the specification and the plan before any circuit was draw
      - CPU ledger, section 3
      - 285 CPU-min and 48 min wall in the sign-off run of record: missed (section 4)
 
+2.4 Third review: the drawn core read as a designer would
+---------------------------------------------------------
+
+The third review read the drawn core's waveforms, ran its short benches at corners the lock does
+not name and ran the logic against cases of its own. Rows marked *later* belong to later work of
+the plan (the regulator drawn, the logic against corrupted windows, CI inside its budget, the
+channel mode and the datasheet for the radio) and are not built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Latest result
+   * - RV-16
+     - ``stress_v`` left out the bulk: the pair's drain 1.65 V above VSS at ss85, 2.50 V in
+       start-up at ff; LO-buffer gates 1.77-1.91 V
+     - Reliability
+     - benches/stress.inc: all six terminal pairs of every listed device, one include for every
+       deck; the LO buffer's gates biased at ~0.85 V; the tap regulated (Revision 3)
+     - rows device_voltage_* in vco.toml and crossings.toml
+     - Met: largest terminal pair 1.44-1.51 V (``core``), 1.43-1.51 V (``vbias``), 1.43-1.51 V (``startup``), 1.48-1.53 V (``pushing``) at the four corners; 1.46-1.49 V at the crossings; worst M1 V_DB (run A, section 4)
+   * - RV-17
+     - Start-up drove REP to VDD: 4.9 mA (+63 %) and a bank node at -0.44 V at ff
+     - Reliability
+     - REP held at VSS until a timer releases it ~30 ns after EN, once VBIAS, VREF and VCT are up
+     - ``startup`` icore_peak_ratio, bank_min_v, tail_after_vct_ns (rows startup_current_peak,
+       tail_after_vct)
+     - Met: current peak 1.08-1.18 of settled, bank nodes >= -0.047 V, the tail 6.7-13.6 ns after VCT is in its band (run A); crossings 3.5-18.6 ns (run A)
+   * - RV-18
+     - Pair deep in triode at ff (V_DS 0.07 V at the gate's peak)
+     - Weak figure
+     - Regulated tap bounds the swing; the regime printed
+     - ``core`` pair_vds_margin_mv; runs/vct_map.txt
+     - Voltage-limited at every corner (design notes, the map); not met as a class-C figure
+   * - RV-19
+     - TP and TN routed unequally (58.7 against 52.3 fF)
+     - Weak figure
+     - *later* (the tank routed symmetrically)
+     - -
+     - Unchanged: the wider tail left every TP/TN capacitor as it was
+   * - RV-20
+     - Loads thinner than the plan's
+     - Weak figure
+     - cparasitic loads in varactor, lo_buffer, the dividers, vco_bias; the stimulus's LOP/LON
+       and NB wires
+     - every bench at vco_tank level
+     - Prescaler divides at every corner and crossing (``prescaler``, crossings)
+   * - RV-21
+     - VB 11 window of ``core`` not settled
+     - Weak figure
+     - 44 ns run, VB 11 window 37-44 ns with a 2 % settled check on the amplitude and the pair's
+       V_DS
+     - ``core``
+     - Settled within 0.3-1.0 % (tt, ss85, ff, design runs)
+   * - RV-22
+     - Tuning table from the model, slope 7-14 % off
+     - Weak figure
+     - *later*
+     - -
+     - Open
+   * - RV-23
+     - Held-out model error not reported apart
+     - Weak figure
+     - *later*
+     - -
+     - Open
+   * - RV-24
+     - A newcomer's first hour
+     - Misuse
+     - *later* in part: every configuration's sign-off figures recorded in runs/, the README's
+       needs
+     - runs/signoff_figures*.txt
+     - Records of the three configurations written (section 4)
+   * - RV-25
+     - IREF and REFCLK carry no accuracy
+     - Misuse
+     - *later*
+     - -
+     - Open; VREF no longer depends on IREF (``vct_ref`` is self-biased)
+   * - RV-26
+     - One corrupted window decides DONE
+     - DONE lies
+     - *later*
+     - -
+     - Open
+   * - RV-27
+     - Crossings of the logic carry no delay bound
+     - Weak figure
+     - *later*
+     - -
+     - Open
+   * - RV-28
+     - The measurement code trusts its input's density
+     - Weak figure
+     - *later*
+     - -
+     - Open
+   * - RV-29
+     - The band cannot reach every channel
+     - Mode
+     - *later*
+     - -
+     - Open
+   * - RV-30
+     - CI past its budget
+     - Budget
+     - *later*; this work records its own cost (section 3)
+     - CPU ledger
+     - Not met here: clean-clone CI time in section 4
+
+2.5 Review of Revision 3 (one reader, by reading)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Latest result
+   * - RV-31
+     - No fixed VCT serves both ends
+     - Breaks a row
+     - The map first; VCT follows temperature: 0.80 / 0.88 / 0.95 V at -40 / 27 / 85 C
+       (``vct_ref``)
+     - ``make vct-map`` (runs/vct_map.txt); ``core`` swing at ss85; device_voltage rows
+     - Met: swing 0.932 V at ss85 (>= 0.92); drain inside 1.6 V everywhere (run A)
+   * - RV-32
+     - Moving the ladder moves VVAR, the bank and the tail
+     - Breaks a row
+     - The gate bias was raised one step, not lowered; VVAR on its own tap at its old voltage;
+       the tail twice as wide. The bank stays on VBIAS (a new core port would move the drawn
+       core's pins)
+     - ``vbias``, ``core`` tail_vds_margin_mv
+     - Met after the mirror was widened: change across the codes 2.7 % at ss-40 (design run), 3.1-3.2 % at the cold crossings; tail V_DS 10-38 mV under V_DSAT at VB 00/11 (run A)
+   * - RV-33
+     - Dropout removes the shield
+     - Weak figure
+     - Pass device 800u/0.13u, saturated at 1.14 V with VCT 0.95 V and 4 mA; rejection rows at
+       1.20 and 1.26 V
+     - ``reg_psr`` dropout_mv; ``tank_psr``
+     - Dropout +24 / +25 mV at ss85 and ff 1.14 V 85 C (saturated, design runs of ``reg_psr``)
+   * - RV-34
+     - Spur budgets did not add up; VVAR's mirror leg bypasses the regulator
+     - Budget
+     - VDD's path to the frequency split into the regulated path and the bypass (``pnoise``);
+       spur benches *later*
+     - ``pnoise`` vdd_fm_*; ``pushing``
+     - Not met: pushing -22 MHz/V at tt, -47 at ss85 (design runs after the mirror change; run A had -70.8 at ss85 with the narrow mirror); the regulated path ~0.3 MHz/V, the rest through VVAR
+   * - RV-35
+     - The tap's transients and noise
+     - Weak figure
+     - Tail released after VCT; start-up load on VCT; VREF filtered (6 Mohm, 0.5 pF) and
+       bypassed while EN rises; the noise term in the estimate
+     - ``startup`` vct_overshoot_mv; ``reg_step``; ``pnoise`` l1m_vct_dbc_hz
+     - VCT overshoot 12.5-19.4 mV, ring 1.9-8.8 % (run A); VCT noise ~32 nV/rtHz at 1 MHz (``pnoise`` design run at tt)
+   * - RV-36
+     - The landed pair is in triode at every corner
+     - Weak figure
+     - Gate bias not lowered: the map shows that it raises the drain's peak and costs current
+       while the pair stays in triode; regime printed and stated
+     - ``core`` pair_vds_margin_mv; runs/vct_map.txt
+     - Voltage-limited at every corner; not met as a class-C figure (design notes)
+
+2.6 Review of the chosen design (one fresh reader, the specification and the plan only)
+---------------------------------------------------------------------------------------
+
+One reader who had no part in the design was given the specification, the plan and a short
+account of the chosen design (the map's figures, the blocks, the start-up order) and worked cases
+through it, by reading and with small device calculations on the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 18 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Latest result
+   * - RV-37
+     - Start-up order has no margin: release at 25-38 ns against VCT settled by <= 25 ns; 300 pF
+       needs ~10 mA of charge current, outside the 0-4 mA loop rows
+     - Budget
+     - Kept the timer; the order is measured instead (the tail's start after VCT as a row);
+       the start-up load and the pass device's slew charge VCT
+     - ``startup`` tail_after_vct_ns at every corner and crossing
+     - Met: 6.7-13.6 ns at the four corners (run A), 3.5-18.6 ns at the crossings (run A)
+   * - RV-38
+     - VCT dip at the tail's release estimated at 11-17 %
+     - Budget
+     - Start-up load keeps the loop loaded while the tail arrives
+     - ``reg_loop`` vct_droop_pct
+     - Measured 1.2-4.4 % (``reg_loop``, design runs): the 2 % budget missed at the ss
+       corners; feed-forward of the tail current into the pass gate not built
+   * - RV-39
+     - Drain peak through start-up at ff estimated at 1.62-1.66 V
+     - Breaks a project row
+     - Measured rather than lowered
+     - ``startup`` stress_v at ff and the crossings
+     - Not reached: 1.51 V at ff, 1.46-1.49 V at the crossings through start-up (run A)
+   * - RV-40
+     - ss85: the 0.92 V swing and a saturated pass device cannot both hold within VREF's 2 %
+     - Budget
+     - Stated: the swing budget at the spread, the dropout at 1.14 V
+     - ``core`` swing at ss85; ``reg_psr`` dropout_mv
+     - Swing 0.932 V at ss85; dropout +24 mV at 1.14 V, VCT 0.95 V, 4 mA (design run); VREF's spread over mismatch not run
+   * - RV-41
+     - Class-C figure not met; the ladder moves the wrong way
+     - Weak figure
+     - The map extended to the VB 11 tap and a gate bias 0.2 V lower; the figure amended by
+       analysis (design notes)
+     - runs/vct_map.txt
+     - Voltage-limited at every point of the map
+   * - RV-42
+     - Current change across the codes 4.8 % (schematic) against the 4 % budget
+     - Budget
+     - Shown on the extracted core at every corner and crossing
+     - ``vbias``
+     - Met on the extracted core: 2.8 % at tt (run A), 2.7 % at ss-40 and 3.1-3.2 % at the cold crossings after the bench's fix (design runs); the 4 % budget holds where run
+   * - RV-43
+     - Quiescent current 0.44-0.48 mA and power 11.3-11.4 mW against 0.3 mA and 11 mW
+     - Budget
+     - Not changed; measured
+     - ``reg_loop`` iq_ua; ``top`` power_mw
+     - Regulator 0.26-0.30 mA without load, vct_ref 65-92 uA: over the 0.3 mA budget (signoff/pending); power 9.66 mW at tt (run A), inside 11 mW
+   * - RV-44
+     - ``vct_ref`` has no start-up or stability rows
+     - Misuse
+     - A bench with the law's accuracy as a row; its start-up shown through ``startup``; loop
+       phase-margin benches of its two amplifiers not built (signoff/pending)
+     - ``vct_ref``; ``startup``
+     - VREF within -0.68..+0.99 % of its law (run A); the loops' phase margins not built (signoff/pending)
+   * - RV-45
+     - Noise-filter pole is 53 kHz, not 43 kHz
+     - Weak figure
+     - Corrected
+     - -
+     - 1/(2 pi x 6 Mohm x 0.5 pF) = 53 kHz
+   * - RV-46
+     - Map incomplete; no ledger lines
+     - Misuse
+     - The map tabulates trough, gate peak, the tail's V_DS against V_DSAT, the gap, current and
+       frequency, with the VB 11 tap; ledger lines for the new benches (section 3)
+     - runs/vct_map.txt; section 3
+     - Done
+
+
 3. CPU ledger
 =============
+
+The regulated tank adds ``vct_ref`` (five HBTs, a 6 Mohm filter) and ``tank_reg`` to every bench at
+``vco_tank`` level, and each such run costs about twice what it did; the new benches themselves
+are short (AC where it serves). CI's cost is recorded in section 4; bringing it back inside the
+ledger is later work.
 
 Each bench's CPU time for one run at tt on one core follows, measured while designing on the
 shared machine (``/usr/bin/time`` around ``signoff sim``). Runs per configuration are the
@@ -329,6 +591,31 @@ corners times the benches, plus the 20 mismatch samples of ``core`` and each fau
      - under 30 s each
      - -
      - 1 each + 1 fsm_bench for the logic fault
+   * - reg_loop (new)
+     - 15 s (design run, tt)
+     - 90 s
+     - 4
+   * - reg_psr (new)
+     - 2.4 s (design run, tt)
+     - 90 s
+     - 4
+   * - tank_psr (new)
+     - 6.6 s (design run, tt, with the clean-clone CI on the machine)
+     - 90 s
+     - 4
+   * - reg_step (new)
+     - about 45 s (design run, tt)
+     - 90 s
+     - 4
+   * - vct_ref (new)
+     - 29-34 s (design runs)
+     - 90 s
+     - 4
+   * - core, vbias, startup, pushing, pnoise, model, top with the regulated tank
+     - about twice the figures above: ``core`` 180-186 s, ``model`` 1083-1124 s, ``top``
+       1860 s at tt, each measured with every core busy (design runs and run A, section 4)
+     - as above
+     - as above
 
 The sign-off run of record used 285 CPU-min for every configuration, against the ledger's 260
 (section 4). ``top`` misses its 15 min budget: the whole-IP run alone took 16.4 CPU-min
@@ -363,6 +650,21 @@ same figures for every row of the model, ``top`` and the logic to the printed di
 The two budget misses stand: the whole-IP run costs 16.4 CPU-min alone at tt, and the circuit
 fault that moves a figure of the model reruns ``model`` at four corners (about 33 CPU-min);
 no shorter bench prints a figure of the model.
+
+Runs of the regulated tank. Run A: ``signoff run`` of ``signoff/vco.toml``, ``signoff/crossings.toml``
+and ``signoff/vco_core.toml`` side by side on commit 10eb191 (the working tree, with design runs on
+the machine). ``vco_core``: SIGNOFF PASS (DRC 0, LVS match with the wider tail, the layout fault
+caught). ``crossings`` (834 s wall): every row met but the current's change across the codes,
+22.7 % at ff with res and cap wcs, because the ``vbias`` bench's first window (35-50 ns after a
+start from EN low) fell inside the start-up now that the tails are released ~30 ns after EN; the
+bench starts from its operating point since (commit 8a3de9c; re-run 3.1-3.2 % at the two
+cold crossings). ``vco`` spec rows: 32 of 39 items passed; failed the same ``vbias`` window
+(11.9 % at ss-40; 2.7 % after the fix), pushing -70.8 MHz/V at ss85 (the ladder's PMOS source had
+left saturation at 1.14 V, 85 C; -46.7 MHz/V with the mirror units four times wider, commit
+f63e1fe), the 1 MHz rejection in the tank at ss85 (29.3 dB, pending), and the four device-voltage
+pending rows, which were met and so had to leave signoff/pending. Its fault runs were stopped
+before they ended. The clean-clone run of the final code
+follows.
 
 Recorded runs outside CI: the full search on the repaired logic (``make search``,
 runs/search_tt_1p20V_27C.txt: code 0111, count 196, DONE 3.26 us after EN, 83 CPU-min on a

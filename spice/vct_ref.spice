@@ -135,7 +135,7 @@ XBIP  BYN   BYP   VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 XBIN  BYN   BYP   VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 
 *==== noise filter and its bypass =============================================
-* 6 Mohm and 0.5 pF (pole ~45 kHz) under the core's noise at 1 MHz. MIM only: a MOS
+* 6 Mohm and 0.5 pF (pole ~53 kHz) under the core's noise at 1 MHz. MIM only: a MOS
 * capacitor's gate current (20 nA at 85 C for 100 um2) would drop ~0.1 V across the resistor.
 * The resistor's own ~0.2 pF to the substrate is charged through taps at F2, F4 and F6
 * during the bypass; uncharged, it pulled VREF ~4% low for microseconds after the bypass.

@@ -8,12 +8,14 @@ enters, so the mirrored core tail keeps 3.0 mA even when a low class-C gate bias
 triode. A 4-bit MIM bank and a SystemVerilog binary search, counting the LO divided by 16 against a
 50 MHz reference, put it within 100 MHz of 4.90 GHz.
 
-Every row of the specification is built. At the four locked corners the calibrated frequency
-lies within 100 MHz of 4.90 GHz both ways (the model's search, and the whole IP on transistors
-preset to the model's code, counting within one count of the model), and every other row is met
-on the drawn and extracted core. Four project rows are not met: the pair's drain-source voltage
-exceeds the kit's 1.6 V rating at three corners and waits for a regulated centre tap (section 7
-of the datasheet). The datasheet is `doc/datasheet.md`.
+Every row of the specification is built and met at the four locked corners. The coil's centre
+tap sits on its own regulated rail, VCT, which follows temperature (0.80 V at -40 C, 0.88 V at
+27 C, 0.95 V at 85 C): a follower regulator (`tank_reg`) from VDD, on a bandgap-family reference
+(`vct_ref`), chosen from a map of the tank at every corner and crossing (`make vct-map`,
+runs/vct_map.txt). Every terminal pair of every listed lv device, bulk included, now stays inside
+the kit's 1.6 V rating, through start-up too, and the tails start only once VCT has settled. The
+project rows and plan budgets still missed are listed in signoff/pending and in section 13 of
+the datasheet, `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -24,7 +26,7 @@ of the datasheet). The datasheet is `doc/datasheet.md`.
                     │ VBIAS (4 taps, 50 mV) · VVAR · NB (CML tails) │
                     └─────┬──────────────┬──────────────────────────┤
                           │VBIAS         │VVAR                      │
-        VDD ─ coil (2 nH, Q 12, centre tap) ─ TP/TN                 │
+  vct_ref ─ VREF ─► tank_reg (VDD → VCT) ─ coil (2 nH, Q 12, centre tap) ─ TP/TN
                           ▼              ▼                          ▼
    B3:0 ──────────► vco_core: class-C pair M1/M2 (AC-coupled gates), tail MT + CT,
                     replica MR1/MR2 on the same gates, on MTR + CT/10; 4-bit MIM bank
@@ -36,8 +38,8 @@ of the datasheet). The datasheet is `doc/datasheet.md`.
                                   └─► BAND3:0 (through kit inverters to the bank), DONE, CNT7:0
 ```
 
-Files: one block a file under `spice/` (`vco_core`, `vco_bias`, `varactor`, `lo_buffer`,
-`cml_div2`, `cml2cmos`, `tspc_div2`; the coil model `coil`; the parents `vco_tank`, `prescaler`,
+Files: one block a file under `spice/` (`vco_core`, `vco_bias`, `vct_ref`, `tank_reg`, `varactor`,
+`lo_buffer`, `cml_div2`, `cml2cmos`, `tspc_div2`; the coil model `coil`; the parents `vco_tank`, `prescaler`,
 `vco_analog`, `vco_ip`), the logic in `rtl/vco_cal.sv` with its d_cosim wrapper
 `sim/vco_cal_cosim.sv`, the benches in `benches/`, the logic's cocotb bench in `tests/logic/`.
 
@@ -100,7 +102,7 @@ everything that failed is listed in `signoff/pending`). On a fresh machine of th
 ```
 bash .ci/run      # installs what the tests use (Python packages into build/venv), builds, runs make test
 make demo         # the model's fit and search, then the whole IP preset to its code at typical
-                  # (about 20 CPU-minutes): prints done, f_lo_ghz, count, count_err, power_mw
+                  # (about 30 CPU-minutes): prints done, f_lo_ghz, count, count_err, power_mw
 ```
 
 `make test` is the test command (what `.ci/run` calls): it builds the logic's Icarus image and
@@ -114,6 +116,7 @@ corner, `top`, the logic's bench, reset test and OpenROAD flow, and the planted 
 fault) and `crossings.toml` (the short benches at the crossings).
 Other targets: `make bench B=core CORNER=ss_1p14V_85C` (one bench at one corner while designing),
 `make logic-test`, `make layout`, `make rules`, `make crossings` (recorded in `runs/`),
+`make vct-map` (the centre-tap study map at every corner and crossing, recorded in `runs/`),
 `make search` (one full search on transistors at typical, about 75 CPU-minutes, recorded in
 `runs/`), `make fit-record` (the model at eight corners, about an hour of CPU, written to
 `model/fit_record.json`), `make startup-record`, `make logic-flow`, `make iref-open` (the whole

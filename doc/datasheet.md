@@ -11,6 +11,13 @@ AC-coupled gates, and the replica tail's gate is the replica drain, where the 30
 enters. The mirrored core tail then holds 3.0 mA even when a low gate bias pushes it toward
 triode, so the swing and the frequency hold while the CPU shares the 1.2 V rail.
 
+The coil's centre tap sits on its own regulated rail, VCT, so that the drains swing around a
+voltage chosen for the tank rather than around VDD. A follower regulator (`tank_reg`) holds VCT at
+a reference (`vct_ref`) that follows temperature: 0.80 V at -40 C, 0.88 V at 27 C and 0.95 V at
+85 C. The tank is voltage-limited at every corner, so the drain's peak follows VCT; the law keeps
+every terminal pair of every lv device inside the kit's 1.6 V rating where the coil's Q is
+highest, and keeps the swing where it is shortest.
+
 A 4-bit binary-weighted MIM bank on sg13_lv switches steps the band by about 50 MHz, and an
 AC-coupled MOS varactor tunes it with about 150 to 200 MHz/V (section 4.3). After enable, a SystemVerilog state
 machine counts the LO divided by 16 against a 50 MHz reference and sets the band by binary search,
@@ -37,7 +44,7 @@ Main figures (typical corner, extracted core, the sign-off run of section 14):
                     │ VBIAS (4 taps, 50 mV) · VVAR · NB (CML tails) │
                     └─────┬──────────────┬──────────────────────────┤
                           │VBIAS         │VVAR                      │
-        VDD ─ coil (2 nH, Q 12, centre tap) ─ TP/TN                 │
+  vct_ref ─ VREF ─► tank_reg (VDD → VCT) ─ coil (2 nH, Q 12, centre tap) ─ TP/TN
                           ▼              ▼                          ▼
    B3:0 ──────────► vco_core: class-C pair M1/M2 (AC-coupled gates), tail MT + CT,
                     replica MR1/MR2 on the same gates, on MTR + CT/10; 4-bit MIM bank
@@ -77,12 +84,17 @@ The IP's pins are listed below. Every CMOS input is a static level or a clock fr
 
 ### 4.1 Start-up
 
-When EN rises, the reference mirror, the ladder and the replica loop come up together and the
-1 mV of imbalance that stands for noise grows into oscillation. At the slow corner and -40 C the
-amplitude is within 10 % of its final value 32 ns after EN, and so is the core current averaged
-over 1 ns, and the current overshoots to 4.38 mA while the amplitude builds (`startup` in the
-sign-off run). The plot below is from the start-up record (`make startup-record`,
-runs/startup_ss_1p14V_m40C.txt).
+When EN rises, the reference `vct_ref`, the ladder and the regulator come up first while every
+tail is held off: REP, the tails' gate, stays at VSS until a timer in `vco_bias` releases it about
+30 ns after EN. By then VREF is within 2 % (13.5 to 24.4 ns over the corners and crossings,
+`vct_ref`) and VCT has followed it, so the replica takes REP straight to its operating value and
+the core current starts on a settled tap: 6.7 to 13.6 ns after VCT entered its 2 % band at the
+four corners, 3.5 to 18.6 ns at the crossings. The core current's 1 ns average peaks at 1.08 to
+1.18 times its settled value, VCT overshoots by 12.5 to 19.4 mV, and the amplitude is within
+10 % of its final value 40 ns after EN at the slow corner and -40 C (run A of section 14). The
+1 mV of imbalance that stands for noise is applied once EN has risen. The plot below is the
+start-up record of the earlier circuit, whose tap was on VDD (`make startup-record`,
+runs/startup_ss_1p14V_m40C.txt); it was not re-recorded.
 
 ![start-up](startup.png)
 
@@ -201,16 +213,58 @@ core ratio, which the replica loop cannot correct.
 
 ## 7. Device voltages
 
-The pair's drain-source voltage exceeds the kit's 1.6 V rating of sg13_lv devices at tt,
-ss_1p14V_m40C and ff_1p26V_m40C. Every other device stays inside it: in `core` the bank switches
-reach at most 1.50 V, the LO buffer's inputs 1.21 V, the replica 0.96 V, the varactor 0.73 V and
-the tails 0.72 V. The pair's V_DS at the drain's peak is the differential swing plus the other
-drain's trough, and with a fixed 3 mA the swing follows the coil's Q, which is 15.6 at -40 C.
-A passive feed of the centre tap cannot hold both 1.6 V at ff_1p26V_m40C and the 0.8 V swing at
-ss_1p14V_85C, so the fix is a regulated centre tap in dropout at the slow corner, which is not
-built. The process specification gives BVDSS of at least 2.0 V, so the ff figures of 2.05 V
-(`core`) and 2.42 V (`startup`, during the current's overshoot after EN) also exceed the
-breakdown rating.
+Every terminal pair of every listed lv device, bulk included (V_DS, V_GS, V_GD, V_DB, V_SB, V_GB),
+is measured over each bench's whole run by benches/stress.inc: the pair, the replica, both tails,
+the bank's switches and their inverters, the varactor, the LO buffer, the clock pairs of the first
+CML latches on LOP/LON, and the regulator's devices on VCT and its pass gate. The table below gives
+the range of each bench's largest value over the corners (run A of section 14).
+
+| bench | four corners (V) | crossings (V) | worst device and pair |
+|---|---|---|---|
+| `core` | 1.44-1.51 | 1.47-1.49 | M1 V_DB |
+| `vbias` | 1.43-1.51 | 1.46-1.48 | M1 V_DB |
+| `startup` (from EN low) | 1.43-1.51 | 1.46-1.48 | M1 V_DB |
+| `pushing` | 1.48-1.53 | - | M1 V_DB |
+
+The worst pair everywhere is the core pair's drain against its bulk (VSS) at the drain's peak,
+which is VCT plus half the differential swing and a little of the third harmonic. The regulator's
+devices stay at or under 1.39 V and the reference's under 1.58 V (their own benches), the LO
+buffer's devices under 1.37 V (`core` at ff, design run) now that its gates are biased at ~0.85 V. The margin to 1.6 V is 0.07 V
+at worst. The process specification gives BVDSS of at least 2.0 V.
+
+### 7.1 The regulated centre tap
+
+`tank_reg` is a PMOS pass device (800/0.13 um) from VDD to VCT, a folded-cascode error amplifier,
+a driver into a 1:40 PMOS diode on the pass gate, a lag network for DC gain, a 100 uA bleeder, a
+start-up load that fades ~60 ns after EN, and ~300 pF of NMOS-gate decoupling (25,200 um2) beside
+the coil's tap. `vct_ref` is a current-mode bandgap (npn13G2, 1:20, rppd resistors of one width)
+tuned to +1.2 mV/K, a buffer with a gain of 1.2, and a 6 Mohm / 0.5 pF filter (pole ~53 kHz)
+bypassed while EN rises; it does not use IREF. Their figures follow (run A and design runs, as
+named).
+
+| figure | tt | ss85 | ss-40 | ff | budget |
+|---|---|---|---|---|---|
+| VREF against its law (%) | within -0.68 to +0.99 over the corners (run A) | | | | +-2 |
+| regulator phase margin, 0-4 mA (deg) | 55.7-61.9 over the corners (run A) | | | | >= 45 |
+| VCT ringing after a +0.3 mA step while oscillating (%) | 1.9-8.8 over the corners (run A) | | | | <= 20 |
+| rejection VDD -> VCT in the tank, 1 MHz (dB, at 1.20 V or above) | 31.2 | 29.3 | 32.2 | 32.5 | >= 30 |
+| rejection VDD -> VCT in the tank, 20 MHz (dB) | 21.9 | 20.4 | 23.8 | 24.1 | >= 15 |
+| rejection at 1.14 V itself, 1 MHz / 20 MHz (dB) | | 27.7 / 18.8 | 31.3 / 22.9 | | printed |
+| pass device at 1.14 V, VCT 0.95 V, 4 mA: V_SD - (V_ov + 50 mV) | | +24 mV (`reg_psr`, design run) | | | >= 0 |
+| VCT droop at the tail's turn-on (%) | 1.62 | 2.18 | 4.37 | 1.19 | <= 2 (`reg_loop`, design runs) |
+| regulator current without load (uA) | 277 | 260 | 295 | 297 | with the reference <= 300 |
+
+The rejection rows are from `tank_psr` in run A, with the tank at its operating point as the
+load and VREF from `vct_ref`, after the reference's bypass switches were moved off VDD (design
+notes). At ss85 the 1 MHz figure misses by 0.7 dB and stays in signoff/pending.
+
+The pair's regime is printed by `core` as its V_DS less V_DSAT where its gate peaks: -128 mV at
+ss85, -260 mV at tt, -302 mV at ss-40 and -327 mV at ff (run A), so the pair is voltage-limited,
+in triode at the drain's trough, at every corner, and the tail's V_DS sits 10 to 38 mV under its
+V_DSAT at VB 00 and 11; the replica loop holds the current all the same (section 5). A pair
+saturated at its gate's peak at typical and 85 C, as the plan asks, would need a swing of at
+least 1.4 V at typical, whose drain peak exceeds 1.6 V; the map (`make vct-map`,
+runs/vct_map.txt) shows this at every corner and crossing.
 
 ## 8. Behavioural model
 
@@ -266,9 +320,18 @@ radio's external divide-by-two runs from its own supply in every bench and is no
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase
 noise is an estimate: a .noise run of the tank at its operating point, before oscillation,
 gives the noise current across the tank at f0, and Leeson's formula with the coil's loss and the
-transient's amplitude gives -119.0 dBc/Hz at 1 MHz at tt (-116.3 to -122.6 over the corners).
-In class C the pair conducts only near the swing's peaks, so the pair's share is over-counted,
-and flicker up-conversion is not modelled.
+transient's amplitude gives -116.1 dBc/Hz at 1 MHz at tt. The regulated tap adds the FM of VCT's
+noise through the tap's pushing K_CT (measured by pushing VREF), K_CT^2 S_v / (2 df^2): VCT's
+noise is 25.5 to 33.7 nV/rtHz at 1 MHz and K_CT -43 to +1 MHz/V, so the term is -122.1 dBc/Hz at
+ss-40 and -127.1 at tt, under the tank's own. With it the estimate is -115.8 (tt), -114.5
+(ss85), -116.9 (ss-40) and -117.1 dBc/Hz (ff), against the stretch row's -108 (run A). In class C
+the pair conducts only near the swing's peaks, so the pair's share is over-counted, and flicker
+up-conversion is not modelled.
+
+The same bench splits VDD's path to the frequency at 1 MHz: the regulated path, K_CT times VDD's
+share of VCT, is 0.02 to 1.2 MHz/V; the bypass, mostly VVAR's ladder leg, is -13.6 MHz/V at ff
+and -23.9 at tt, and was -71 at ss85 before the mirror was widened (run A; `pushing` gives
+-46.7 MHz/V there since). The 2 MHz/V budget is not met (section 13).
 
 ## 12. Logic
 
@@ -282,13 +345,22 @@ in Icarus, powering up with EN low, sees no unknown output.
 
 ## 13. Not met
 
+Every row of the specification is met. The items below are project rows and budgets of the plan
+that are not met; each is also in signoff/pending.
+
 | item | best figure | reason |
 |---|---|---|
-| device voltage of the pair (project rows) | 1.70 V at tt, 2.05 V at ff (`core`); 2.42 V at ff (`startup`) | needs the regulated centre tap (RV-11), not built |
-| model error at the calibrated code (budget 0.1 %) | 0.163 % at ss-40, 0.104 % at ff | the limit of 0.5 % is met; budget only |
-| `top` CPU time (budget 15 CPU-min a corner, fit included) | 20.8 to 27.1 CPU-min in the sign-off run (8 cores shared) | the whole-IP run alone takes 16.4 CPU-min; see the review record's CPU ledger |
-| `model` CPU time (budget 8 CPU-min a corner) | 8.1 to 8.5 CPU-min in the sign-off run, 7.4 to 7.8 on a quieter machine | budget only |
-| sign-off run (aim 30 min, at most 45 min wall and 260 CPU-min) | 48 min wall, 285 CPU-min | the whole IP's four runs and the model fault's four model runs; see the review record |
+| rejection VDD -> VCT at 1 MHz (project row, >= 30 dB) | 29.3 dB at ss85 (at 1.20 V) | the regulator's loop gain is least when hot; VREF's share was improved three times (33.4 -> 36.6 dB) |
+| supply pushing budget (10 MHz/V) | -22 MHz/V at tt, -47 at ss85 (design runs) | VVAR's ladder leg moves with VDD around the regulator; the locked 60 MHz/V row holds |
+| VDD -> frequency at 1 MHz (2 MHz/V) | 13.6-27.3 MHz/V, 71 at ss85 with the narrow mirror (run A) | the same VVAR path |
+| VCT droop at the tail's turn-on (2 %) | 1.2-4.4 % | ~0.6-1 nF or a faster pass gate needed |
+| VREF settling (20 ns) | 13.5-24.4 ns | the tail's release follows VCT all the same (row tail_after_vct) |
+| regulator and reference quiescent current (0.3 mA) | 0.33-0.39 mA | budget only; power 9.66 mW at tt against 11 mW |
+| tuning gain (150 MHz/V) | 147.6 MHz/V at ff (the model's) | budget only |
+| class-C regime (saturated at typical and 85 C) | voltage-limited at every corner | out of reach with 3.0 mA on the 2 nH coil inside 1.6 V (section 7.1) |
+| phase margins of `vct_ref`'s two amplifier loops | not built | listed in signoff/pending |
+| model error at the calibrated code (budget 0.1 %) | 0.168 % at ss-40, 0.109 % at ff (run A) | the limit of 0.5 % is met; budget only |
+| CPU time (45 min wall, 260 CPU-min) | see section 14 | every bench at `vco_tank` level costs about twice as much with the reference and the regulator |
 
 ## 14. Runs behind these figures
 
