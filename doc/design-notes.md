@@ -565,3 +565,13 @@ is voltage-limited at every corner and `core` prints its margin (pair_vds_margin
    the point after which its 1 ns average stays above 10 % of its settled value.
 10. **A sourced control file was read as a new circuit.** ngspice loads a file called with
     `source` as a deck unless its first line is `*ng_script`; benches/stress.inc starts with it.
+11. **Pushing reached -70.8 MHz/V at ss_1p14V_85C** (run A of the review record), against the
+    locked 60 MHz/V. Cause: with the ladder one step higher its PMOS source P2 had ~60 mV of V_SD
+    above V_DSAT at 1.14 V, 85 C, and VVAR moved 0.30 V per volt of VDD (operating points at 1.14
+    and 1.20 V). Fix: every unit of the reference mirror four times wider at the same L (V_DSAT
+    ~0.12 V): -46.7 MHz/V at ss_1p14V_85C and -22.2 at tt (`pushing`, design runs); the
+    current's change across the codes stayed at 2.7 % at ss_1p14V_m40C.
+12. **`vbias` read the start-up as the VB 00 current** (11.9 % change at ss_1p14V_m40C, 22.7 % at
+    the ff crossing with res and cap wcs, run A): its first window, 35-50 ns after EN low, now
+    overlaps the tails' release at ~30 ns. Fix: the bench starts from its operating point with EN
+    high, like `core` (3.1-3.2 % at the two cold crossings).
