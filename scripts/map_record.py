@@ -2,12 +2,12 @@
 ###############################################################################
 # map_record.py  record of the centre-tap map from its ngspice logs
 ###############################################################################
-"""Usage: python3 scripts/map_record.py RUNS_DIR COMMAND CPU_SECONDS > runs/vct_map.txt
+"""Usage: python3 scripts/map_record.py RUNS_DIR COMMAND CPU_SECONDS [COMMIT] > runs/vct_map.txt
 
 Collects the "map:" rows of study/vct_map.sp from RUNS_DIR/spec/vct_map/<corner>/run.log for
 every corner of study/vct_map.toml, in that order, and writes them as one table a corner. A
 corner whose log is missing, holds a header but no row, or holds a row that does not parse is an
-error (exit 1)."""
+error (exit 1). COMMIT names the commit the run was made on, where it is not the checkout's."""
 
 import os
 import subprocess
@@ -39,7 +39,7 @@ def rows(text):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         sys.exit(__doc__.strip().splitlines()[0])
     runs, command, cpu = sys.argv[1], sys.argv[2], float(sys.argv[3])
     with open(os.path.join(ROOT, "study", "vct_map.toml"), "rb") as f:
@@ -48,6 +48,8 @@ def main():
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "spice", "study"],
                            cwd=ROOT).returncode != 0
+    if len(sys.argv) == 5:
+        commit, dirty = sys.argv[4], False
     out = [f"# Centre-tap map, made by: {command}",
            f"# commit {commit}{' with uncommitted changes to spice/ or study/' if dirty else ''}; CPU {cpu / 60:.1f} min for {len(corners)} corners",
            "# Each row: the tap VCT and gate-bias offset (V), the extra gate capacitance to VSS and",
