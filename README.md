@@ -54,21 +54,21 @@ ff = ff_1p26V_m40C.
 
 | row (limit) | source | tt | ss85 | ss-40 | ff | status |
 |---|---|---|---|---|---|---|
-| calibrated frequency, the model's search (4.80-5.00 GHz) | model | 4.930 | 4.923 | 4.874 | 4.903 | met |
-| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.927 | 4.925 | 4.868 | 4.900 | met |
-| final count against the model's count (at most 1) | extracted | 0 | 0 | 0 | 0 | met |
+| calibrated frequency, the model's search (4.80-5.00 GHz) | model | 4.889 | 4.921 | 4.887 | 4.914 | met |
+| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.890 | 4.923 | 4.880 | 4.909 | met |
+| final count against the model's count (at most 1) | extracted | 1 | 0 | 0 | 1 | met |
 | whole IP starts, counts and raises DONE | extracted | 1 | 1 | 1 | 1 | met |
-| core current (2.55-3.45 mA) | extracted | 2.997 | 2.939 | 2.852 | 2.976 | met |
-| core current, 20 mismatch samples at tt (2.55-3.45 mA) | extracted | 2.920-3.067 | | | | met |
-| core current change over VB 00-11 (at most 8 %) | extracted | 0.40 | 0.52 | 0.24 | 1.24 | met |
-| differential swing (at least 0.8 V peak at ss85) | extracted | 1.415 | 1.006 | 1.580 | 1.851 | met |
-| amplitude settled after EN (at most 100 ns at ss-40) | extracted | 28.5 | 40.5 | 32 | 19 | met |
-| bias settled after EN (at most 100 ns) | extracted | 28 | 40.5 | 32 | 19.25 | met |
-| replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0.23 | 0.06 | 0.27 | 6.30 | met |
-| supply pushing (within +-60 MHz/V) | extracted | -25.2 | -46.2 | -46.1 | -36.7 | met |
-| power (at most 18 mW at tt) | extracted | 9.47 | 8.33 | 8.47 | 10.51 | met (row at tt) |
-| model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.187 | 0.185 | 0.187 | 0.192 | met |
-| phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -119.0 | -116.3 | -122.6 | -121.4 | estimate |
+| core current (2.55-3.45 mA) | extracted | 3.048 | 3.045 | 2.815 | 2.930 | met |
+| core current, 20 mismatch samples at tt (2.55-3.45 mA) | extracted | 2.906-3.146 | | | | met |
+| core current change over VB 00-11 (at most 8 %) | extracted | 1.82 | 0.42 | 2.68 | 5.14 | met |
+| differential swing (at least 0.8 V peak at ss85) | extracted | 1.090 | 0.930 | 1.155 | 1.151 | met |
+| amplitude settled after EN (at most 100 ns at ss-40) | extracted | 43.5 | 53.5 | 42 | 38 | met |
+| bias settled after EN (at most 100 ns) | extracted | 43.25 | 38 | 42.75 | 38.5 | met |
+| replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0 | 0 | 0.19 | 0 | met |
+| supply pushing (within +-60 MHz/V) | extracted | -22.3 | -46.7 | -17.9 | -15.4 | met |
+| power (at most 18 mW at tt) | extracted | 9.79 | 8.53 | 8.78 | 11.02 | met (row at tt) |
+| model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.192 | 0.185 | 0.190 | 0.195 | met |
+| phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -115.7 | -114.5 | -116.8 | -117.0 | estimate |
 | logic bench failures (0) | model | 0 | | | | met |
 | logic outputs unknown after reset (0) | logic | 0 | | | | met |
 | logic setup / hold slack, 5 % derate (at least 0 ns) | layout | 0.574 / 0.062 | | | | met |
@@ -78,11 +78,25 @@ The project's own rows:
 
 | project row (limit) | tt | ss85 | ss-40 | ff | status |
 |---|---|---|---|---|---|
-| largest terminal-pair voltage, `core` (1.6 V) | 1.70 | 1.45 | 1.77 | 2.05 | not met |
-| largest terminal-pair voltage, `startup` (1.6 V) | 2.00 | 1.57 | 2.04 | 2.42 | not met |
-| replica-loop ringing, 1.5 % IREF step (at most 20 %) | 1.25 | 0.26 | 1.05 | 3.60 | met |
-| replica-loop phase margin before oscillation (at least 45 deg) | 74.7 | 80.7 | 71.6 | 69.4 | met |
+| largest terminal-pair voltage, bulk included, `core` (1.6 V) | 1.52 | 1.45 | 1.49 | 1.52 | met |
+| the same, `vbias` (1.6 V) | 1.52 | 1.45 | 1.49 | 1.52 | met |
+| the same, `startup` from EN low (1.6 V) | 1.51 | 1.43 | 1.47 | 1.51 | met |
+| the same, `pushing` (1.6 V) | 1.52 | 1.53 | 1.49 | 1.48 | met |
+| the tail starts after VCT settles (at least 0 ns) | 14.1 | 9.2 | 10.8 | 16.9 | met |
+| start-up current peak over settled (at most 1.3) | 1.14 | 1.08 | 1.20 | 1.19 | met |
+| VCT overshoot through start-up (at most 40 mV) | 15.9 | 18.0 | 21.0 | 14.0 | met |
+| VREF against its law (+-2 %) | 0.03 | -0.68 | 0.99 | 0.21 | met |
+| regulator phase margin, 0-4 mA (at least 45 deg) | 59.4 | 61.9 | 55.7 | 55.8 | met |
+| VCT ringing after a +0.3 mA step while oscillating (at most 20 %) | 1.6 | 0 | 14.2 | 18.3 | met |
+| rejection VDD -> VCT in the tank, 1 MHz (at least 30 dB) | 31.3 | 29.4 | 32.3 | 32.5 | not met at ss85 (pending) |
+| rejection VDD -> VCT in the tank, 20 MHz (at least 15 dB) | 21.9 | 20.4 | 23.8 | 24.1 | met |
+| replica-loop ringing, 1.5 % IREF step (at most 20 %) | 1.55 | 0.88 | 2.22 | 4.51 | met |
+| replica-loop phase margin before oscillation (at least 45 deg) | 72.0 | 74.0 | 67.5 | 69.1 | met |
 | prescaler divides by 16 at 4.4 and 5.6 GHz | 1 | 1 | 1 | 1 | met |
+
+At the four crossings (`signoff/crossings.toml`) every row is met: largest terminal-pair voltage
+1.47-1.50 V, core current 2.849-3.164 mA, its change over the codes 0.53-3.51 %, swing
+0.987-1.121 V, and the tail 6.0-22.3 ns after VCT (runs/signoff_figures_crossings.txt).
 
 The sign-off run of record is `.ci/run` on a clean clone of commit a372235 (empty HOME, 8 cores):
 48 min wall and 285 CPU-min, over the 45 min and 260 CPU-min aimed at (the review record's CPU

@@ -24,15 +24,17 @@ machine counts the LO divided by 16 against a 50 MHz reference and sets the band
 so that the LO lies within 100 MHz of 4.90 GHz at 0.6 V of tuning at every corner, then raises
 DONE. A CML buffer drives the LO output.
 
-Main figures (typical corner, extracted core, the sign-off run of section 14):
+Main figures (typical corner, extracted core, the clean-clone sign-off run of section 14):
 
 | figure | value |
 |---|---|
-| calibrated LO frequency, VTUNE 0.6 V | 4.927 GHz (code 0110) |
-| core current | 3.00 mA, within 0.4 % over the four gate-bias settings |
-| tuning gain at the calibrated code | 180 MHz/V |
-| power from VDD, whole IP | 9.47 mW |
-| phase noise at 1 MHz (Leeson estimate) | -119 dBc/Hz |
+| calibrated LO frequency, VTUNE 0.6 V | 4.890 GHz (code 0111) |
+| core current | 3.05 mA, within 1.8 % over the four gate-bias settings |
+| centre tap VCT | 0.88 V (0.80 V at -40 C, 0.95 V at 85 C) |
+| largest terminal-pair voltage of any listed lv device | 1.52 V (rating 1.6 V) |
+| tuning gain at the calibrated code | 170 MHz/V (the model's) |
+| power from VDD, whole IP | 9.79 mW |
+| phase noise at 1 MHz (Leeson estimate) | -115.7 dBc/Hz |
 | supply | 1.14 to 1.26 V, -40 to 85 C |
 
 ## 2. Block diagram
@@ -120,7 +122,9 @@ as after a search: the final count lies within 196 +- 3.
 Once DONE is high, the synthesizer closes its loop on VTUNE. The table below gives, for each
 corner, the code that the search chooses, the LO frequency at VTUNE 0.6 V, the tuning range of
 that code over 0.2 to 1.0 V and the VTUNE at which the LO sits at 4.90 GHz, from the behavioural
-model fitted at each corner (model/fit_record.json, `make fit-record`).
+model fitted at each corner (model/fit_record.json, `make fit-record`). The record was made on the
+circuit before the regulated tap and was not re-made; the model bench of section 14 gives 170,
+195, 190 and 148 MHz/V at the four locked corners on the present circuit.
 
 | corner | code | f at 0.6 V (GHz) | range over 0.2-1.0 V (GHz) | VTUNE at 4.90 GHz (V) | K_VCO at 0.6 V (MHz/V) |
 |---|---|---|---|---|---|
@@ -149,21 +153,21 @@ ff = ff_1p26V_m40C.
 
 | row (limit) | source | tt | ss85 | ss-40 | ff | status |
 |---|---|---|---|---|---|---|
-| calibrated frequency, the model's search (4.80-5.00 GHz) | model | 4.930 | 4.923 | 4.874 | 4.903 | met |
-| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.927 | 4.925 | 4.868 | 4.900 | met |
-| final count against the model's count (at most 1) | extracted | 0 | 0 | 0 | 0 | met |
+| calibrated frequency, the model's search (4.80-5.00 GHz) | model | 4.889 | 4.921 | 4.887 | 4.914 | met |
+| LO frequency, whole IP preset to the model's code (4.80-5.00 GHz) | extracted | 4.890 | 4.923 | 4.880 | 4.909 | met |
+| final count against the model's count (at most 1) | extracted | 1 | 0 | 0 | 1 | met |
 | whole IP starts, counts and raises DONE | extracted | 1 | 1 | 1 | 1 | met |
-| core current (2.55-3.45 mA) | extracted | 2.997 | 2.939 | 2.852 | 2.976 | met |
-| core current, 20 mismatch samples at tt (2.55-3.45 mA) | extracted | 2.920-3.067 | | | | met |
-| core current change over VB 00-11 (at most 8 %) | extracted | 0.40 | 0.52 | 0.24 | 1.24 | met |
-| differential swing (at least 0.8 V peak at ss85) | extracted | 1.415 | 1.006 | 1.580 | 1.851 | met |
-| amplitude settled after EN (at most 100 ns at ss-40) | extracted | 28.5 | 40.5 | 32 | 19 | met |
-| bias settled after EN (at most 100 ns) | extracted | 28 | 40.5 | 32 | 19.25 | met |
-| replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0.23 | 0.06 | 0.27 | 6.30 | met |
-| supply pushing (within +-60 MHz/V) | extracted | -25.2 | -46.2 | -46.1 | -36.7 | met |
-| power (at most 18 mW at tt) | extracted | 9.47 | 8.33 | 8.47 | 10.51 | met (row at tt) |
-| model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.187 | 0.185 | 0.187 | 0.192 | met |
-| phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -119.0 | -116.3 | -122.6 | -121.4 | estimate |
+| core current (2.55-3.45 mA) | extracted | 3.048 | 3.045 | 2.815 | 2.930 | met |
+| core current, 20 mismatch samples at tt (2.55-3.45 mA) | extracted | 2.906-3.146 | | | | met |
+| core current change over VB 00-11 (at most 8 %) | extracted | 1.82 | 0.42 | 2.68 | 5.14 | met |
+| differential swing (at least 0.8 V peak at ss85) | extracted | 1.090 | 0.930 | 1.155 | 1.151 | met |
+| amplitude settled after EN (at most 100 ns at ss-40) | extracted | 43.5 | 53.5 | 42 | 38 | met |
+| bias settled after EN (at most 100 ns) | extracted | 43.25 | 38 | 42.75 | 38.5 | met |
+| replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0 | 0 | 0.19 | 0 | met |
+| supply pushing (within +-60 MHz/V) | extracted | -22.3 | -46.7 | -17.9 | -15.4 | met |
+| power (at most 18 mW at tt) | extracted | 9.79 | 8.53 | 8.78 | 11.02 | met (row at tt) |
+| model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.192 | 0.185 | 0.190 | 0.195 | met |
+| phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -115.7 | -114.5 | -116.8 | -117.0 | estimate |
 | logic bench failures (0) | model | 0 | | | | met |
 | logic outputs unknown after reset (0) | logic | 0 | | | | met |
 | logic setup / hold slack, 5 % derate (at least 0 ns) | layout | 0.574 / 0.062 | | | | met |
@@ -174,15 +178,30 @@ ringing and phase margin, and the prescaler.
 
 | project row (limit) | tt | ss85 | ss-40 | ff | status |
 |---|---|---|---|---|---|
-| largest terminal-pair voltage, `core` (1.6 V) | 1.70 | 1.45 | 1.77 | 2.05 | not met |
-| largest terminal-pair voltage, `startup` (1.6 V) | 2.00 | 1.57 | 2.04 | 2.42 | not met |
-| replica-loop ringing, 1.5 % IREF step (at most 20 %) | 1.25 | 0.26 | 1.05 | 3.60 | met |
-| replica-loop phase margin before oscillation (at least 45 deg) | 74.7 | 80.7 | 71.6 | 69.4 | met |
+| largest terminal-pair voltage, bulk included, `core` (1.6 V) | 1.52 | 1.45 | 1.49 | 1.52 | met |
+| the same, `vbias` (1.6 V) | 1.52 | 1.45 | 1.49 | 1.52 | met |
+| the same, `startup` from EN low (1.6 V) | 1.51 | 1.43 | 1.47 | 1.51 | met |
+| the same, `pushing` (1.6 V) | 1.52 | 1.53 | 1.49 | 1.48 | met |
+| the tail starts after VCT settles (at least 0 ns) | 14.1 | 9.2 | 10.8 | 16.9 | met |
+| start-up current peak over settled (at most 1.3) | 1.14 | 1.08 | 1.20 | 1.19 | met |
+| VCT overshoot through start-up (at most 40 mV) | 15.9 | 18.0 | 21.0 | 14.0 | met |
+| VREF against its law (+-2 %) | 0.03 | -0.68 | 0.99 | 0.21 | met |
+| regulator phase margin, 0-4 mA (at least 45 deg) | 59.4 | 61.9 | 55.7 | 55.8 | met |
+| VCT ringing after a +0.3 mA step while oscillating (at most 20 %) | 1.6 | 0 | 14.2 | 18.3 | met |
+| rejection VDD -> VCT in the tank, 1 MHz (at least 30 dB) | 31.3 | 29.4 | 32.3 | 32.5 | not met at ss85 (pending) |
+| rejection VDD -> VCT in the tank, 20 MHz (at least 15 dB) | 21.9 | 20.4 | 23.8 | 24.1 | met |
+| replica-loop ringing, 1.5 % IREF step (at most 20 %) | 1.55 | 0.88 | 2.22 | 4.51 | met |
+| replica-loop phase margin before oscillation (at least 45 deg) | 72.0 | 74.0 | 67.5 | 69.1 | met |
 | prescaler divides by 16 at 4.4 and 5.6 GHz | 1 | 1 | 1 | 1 | met |
+
+At the four crossings (`signoff/crossings.toml`) every row is met: largest terminal-pair voltage
+1.47-1.50 V, core current 2.849-3.164 mA, its change over the codes 0.53-3.51 %, swing
+0.987-1.121 V, and the tail 6.0-22.3 ns after VCT (runs/signoff_figures_crossings.txt).
 
 ### 5.1 Schematic against extracted
 
-The core's rows were also run with every block from its SPICE subcircuit (`signoff sim ... core
+This comparison was made on the circuit before the regulated tap and was not repeated. The core's
+rows were also run with every block from its SPICE subcircuit (`signoff sim ... core
 vbias startup pushing --schematic`, runs/schematic_figures.txt), to show what the drawn core
 changes. Each cell gives the schematic figure, then the extracted one of the sign-off run. The
 extraction adds about 33 fF of wiring across the tank, which lowers the band by 3 to 4 %; the
@@ -208,7 +227,7 @@ and `top` have no schematic column: both are run on the extracted core only.
 ## 6. Mismatch
 
 Twenty fixed-seed mismatch samples of the `core` bench at tt, on the extracted core, hold the
-core current between 2.920 and 3.067 mA (limit 2.55 to 3.45 mA). Mismatch moves the replica to
+core current between 2.906 and 3.146 mA (limit 2.55 to 3.45 mA). Mismatch moves the replica to
 core ratio, which the replica loop cannot correct.
 
 ## 7. Device voltages
@@ -285,9 +304,8 @@ whole-IP deck's fixed 2.8 ps step): two chains of codes in which bits only turn 
 60 mV. The comparison runs are six other chains that cover all 16 codes at 0.6 V, through the
 whole-IP deck's 1 kohm loop filter, and code 0111 at 0.4 and 0.8 V. Eight of the 16 codes are
 also fit codes, measured there in other runs with another history. In the sign-off run
-(runs/signoff_figures.txt) the comparison gives a worst error of 0.185 to 0.192 % over the 16
-codes and 0.008 to 0.163 % at the calibrated code (budget 0.1 %, missed at ss-40 and ff), and
-0.05 to 0.32 % at the two tuning voltages.
+(runs/signoff_figures.txt) the comparison gives a worst error of 0.185 to 0.195 % over the 16
+codes and 0.002 to 0.169 % at the calibrated code (budget 0.1 %, missed at ss-40 and ff).
 
 ## 9. Calibration on transistors
 
@@ -296,23 +314,23 @@ runs one final count. The table below compares it with the model.
 
 | corner | model code | model f (GHz) | model count | LO f on transistors (GHz) | count | DONE |
 |---|---|---|---|---|---|---|
-| tt_1p20V_27C | 0110 | 4.930 | 197 | 4.927 | 197 | 1 |
-| ss_1p14V_85C | 0011 | 4.923 | 197 | 4.925 | 197 | 1 |
-| ss_1p14V_m40C | 0100 | 4.874 | 195 | 4.868 | 195 | 1 |
-| ff_1p26V_m40C | 1011 | 4.903 | 196 | 4.900 | 196 | 1 |
+| tt_1p20V_27C | 0111 | 4.889 | 196 | 4.890 | 195 | 1 |
+| ss_1p14V_85C | 0011 | 4.921 | 197 | 4.923 | 197 | 1 |
+| ss_1p14V_m40C | 0100 | 4.887 | 195 | 4.880 | 195 | 1 |
+| ff_1p26V_m40C | 1011 | 4.914 | 197 | 4.909 | 196 | 1 |
 
 The whole IP runs at the same fixed 2.8 ps step as the model's block runs; halving it moved
 f_LO by 0.041 % at tt.
+The full search below was recorded on the circuit before the regulated tap and was not repeated.
 One full search from EN on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt)
 counted 193, 201, 197 and 196 at codes 1000, 0100, 0110 and 0111, kept 0111 (count 196, f_LO
-4.887 GHz) and raised DONE 3.26 us after EN. The model's search at tt chooses 0110 instead: its
-counts for 0110 and 0111 are 197 and 195, equally far from 196, and a tie keeps the lower code.
-On transistors 0111 counts 196 (4.887 GHz x 40 ns = 195.5), so the two searches part at a
-rounding boundary, half a count apart. Both codes lie within 30 MHz of 4.90 GHz.
+4.887 GHz) and raised DONE 3.26 us after EN. On the regulated tap the model's search at tt
+chooses 0111 too.
 
 ## 10. Power
 
-The whole IP draws 9.47 mW from VDD at tt while it counts (`top`), against 18 mW allowed. The
+The whole IP draws 9.79 mW from VDD at tt while it counts (`top`), against 18 mW allowed, and
+11.02 mW at ff_1p26V_m40C. The regulator adds 0.26-0.30 mA and the reference 65-92 uA. The
 radio's external divide-by-two runs from its own supply in every bench and is not counted.
 
 ## 11. Phase noise
@@ -364,21 +382,19 @@ that are not met; each is also in signoff/pending.
 
 ## 14. Runs behind these figures
 
-The results of sections 1, 5, 6, 7, 9 (transistor columns), 10, 11 and 12 come from the
-sign-off run of record: `.ci/run` on a clean clone of commit a372235 with an empty HOME
-(8 cores, 48 min wall, 285 CPU-min). It ended SIGNOFF PASS for `signoff/crossings.toml` and
-`signoff/vco_core.toml` (DRC 0, LVS match, the layout fault caught) and SIGNOFF OPEN for
-`signoff/vco.toml`, where the four device-voltage rows of section 7 are the only failing items
-(all in `signoff/pending`) and the three planted faults were caught. Every figure that run
-printed is kept in runs/signoff_figures.txt (scripts/collect_figures.py). Later commits change
-documents, records and two benches' shared helpers (`benches/pnoise.py` re-run at tt after
-the change, -119.02 dBc/Hz as before).
+The results of sections 1, 5, 6, 9 (transistor columns) and 10 come from the sign-off run of
+record: `.ci/run` on a clean clone of commit f63e1fe with an empty HOME (8 cores; its time and
+verdicts are in the review record, `doc/design_review.rst`, section 4). Every figure it printed is
+kept in runs/signoff_figures.txt, runs/signoff_figures_crossings.txt and
+runs/signoff_figures_vco_core.txt (scripts/collect_figures.py). Sections 4.1, 7, 7.1 and 11 name
+run A, the `signoff run` of the three configurations on commit 10eb191 before the last two
+circuit changes (the `vbias` bench's start and the wider reference mirror), or design runs of
+one bench at one corner, as marked. The map of section 7.1 is runs/vct_map.txt (`make vct-map`
+at commit 830afa1).
 
-The model columns of sections 4.3, 5 and 8 and the frequency plots come from
-model/fit_record.json (`make fit-record` at commit bc98ab0, eight corners); at the four locked
-corners its figures equal the sign-off run's `model` bench to the printed digit. The start-up
-plot comes from runs/startup_ss_1p14V_m40C.txt (`make startup-record`), the current against
-gate-bias plot from runs/signoff_figures.txt, and the recorded search from
-runs/search_tt_1p20V_27C.txt (`make search` on the repaired logic, 83 CPU-min on a loaded
-machine). The schematic figures of section 5.1 come from a design run at commit 0818ce4
-(runs/schematic_figures.txt). The plots are written by scripts/plots.py.
+The model columns of section 4.3 and the frequency plots come from model/fit_record.json
+(`make fit-record` at commit bc98ab0, the circuit before the regulated tap). The start-up plot
+comes from runs/startup_ss_1p14V_m40C.txt and the recorded search from
+runs/search_tt_1p20V_27C.txt, both on the earlier circuit. The schematic figures of section 5.1
+come from a design run at commit 0818ce4 (runs/schematic_figures.txt). The plots are written by
+scripts/plots.py.
