@@ -371,7 +371,7 @@ channel mode and the datasheet for the radio) and are not built here.
      - Budget
      - *later*; this work records its own cost (section 3)
      - CPU ledger
-     - Not met here: clean-clone CI time in section 4
+     - Not met: 84 min wall and 504 CPU-min in the run of record (section 4)
 
 2.5 Review of Revision 3 (one reader, by reading)
 -------------------------------------------------

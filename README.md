@@ -98,13 +98,15 @@ At the four crossings (`signoff/crossings.toml`) every row is met: largest termi
 1.47-1.50 V, core current 2.849-3.164 mA, its change over the codes 0.53-3.51 %, swing
 0.987-1.121 V, and the tail 6.0-22.3 ns after VCT (runs/signoff_figures_crossings.txt).
 
-The sign-off run of record is `.ci/run` on a clean clone of commit a372235 (empty HOME, 8 cores):
-48 min wall and 285 CPU-min, over the 45 min and 260 CPU-min aimed at (the review record's CPU
-ledger). `signoff/crossings.toml` and `signoff/vco_core.toml` ended SIGNOFF PASS,
-`signoff/vco.toml` SIGNOFF OPEN with only the four device-voltage rows failing, all three planted
-faults caught. Every figure it printed is in runs/signoff_figures.txt. The full search on
-transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) counted 193, 201, 197 and
-196 at codes 1000, 0100, 0110 and 0111 and raised DONE 3.26 us after EN on code 0111 (4.887 GHz).
+The sign-off run of record is `.ci/run` on a clean clone of commit f63e1fe (empty HOME, 8 cores):
+exit 0, 84 min wall and 504 CPU-min, over the 45 min and 260 CPU-min aimed at (the review record's
+CPU ledger: every bench at `vco_tank` level costs about twice as much with the reference and the
+regulator). `signoff/crossings.toml` and `signoff/vco_core.toml` ended SIGNOFF PASS,
+`signoff/vco.toml` SIGNOFF OPEN with only the 1 MHz rejection row failing (in signoff/pending),
+all three planted faults caught. Every figure it printed is in runs/signoff_figures*.txt. The
+full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was recorded
+on the circuit before the regulated tap: it raised DONE 3.26 us after EN on code 0111
+(4.887 GHz).
 
 ## Setting up and running
 
