@@ -372,9 +372,9 @@ that are not met; each is also in signoff/pending.
 | supply pushing budget (10 MHz/V) | -22 MHz/V at tt, -47 at ss85 (design runs) | VVAR's ladder leg moves with VDD around the regulator; the locked 60 MHz/V row holds |
 | VDD -> frequency at 1 MHz (2 MHz/V) | 13.6-27.3 MHz/V, 71 at ss85 with the narrow mirror (run A) | the same VVAR path |
 | VCT droop at the tail's turn-on (2 %) | 1.2-4.4 % | ~0.6-1 nF or a faster pass gate needed |
-| VREF settling (20 ns) | 13.5-24.4 ns | the tail's release follows VCT all the same (row tail_after_vct) |
+| VREF settling (20 ns) | 16.8-25.4 ns (run of record) | the tail's release follows VCT all the same (row tail_after_vct) |
 | regulator and reference quiescent current (0.3 mA) | 0.33-0.39 mA | budget only; power 9.66 mW at tt against 11 mW |
-| tuning gain (150 MHz/V) | 147.6 MHz/V at ff (the model's) | budget only |
+| tuning gain (150 MHz/V) | 147.7 MHz/V at ff (the model's) | budget only |
 | class-C regime (saturated at typical and 85 C) | voltage-limited at every corner | out of reach with 3.0 mA on the 2 nH coil inside 1.6 V (section 7.1) |
 | phase margins of `vct_ref`'s two amplifier loops | not built | listed in signoff/pending |
 | model error at the calibrated code (budget 0.1 %) | 0.168 % at ss-40, 0.109 % at ff (run A) | the limit of 0.5 % is met; budget only |

@@ -256,7 +256,7 @@ from plausible, not near it. Only tt and ss 85 C were run.
 
 ### Prescaler bench (benches/prescaler.sp)
 
-`cd /work/main && signoff sim signoff/vco.toml prescaler --corner tt_1p20V_27C`. The other corners
+`signoff sim signoff/vco.toml prescaler --corner tt_1p20V_27C`. The other corners
 ran through a private copy of the configuration (build/dev/presc*.toml) with the same deck and
 the corners copied from the lock.
 
