@@ -340,7 +340,9 @@ noise is an estimate: a .noise run of the tank at its operating point, before os
 gives the noise current across the tank at f0, and Leeson's formula with the coil's loss and the
 transient's amplitude gives -116.1 dBc/Hz at 1 MHz at tt. The regulated tap adds the FM of VCT's
 noise through the tap's pushing K_CT (measured by pushing VREF), K_CT^2 S_v / (2 df^2): VCT's
-noise is 25.5 to 33.7 nV/rtHz at 1 MHz and K_CT -43 to +1 MHz/V, so the term is -122.1 dBc/Hz at
+noise is 25.5 to 33.7 nV/rtHz at 1 MHz and K_CT -43 to +1 MHz/V (the values near zero, at ff and
+ss85, lie within the ~1 MHz/V that `pushing`'s null pair shows between two like runs), so the
+term is -122.1 dBc/Hz at
 ss-40 and -127.1 at tt, under the tank's own. With it the estimate is -115.8 (tt), -114.5
 (ss85), -116.9 (ss-40) and -117.1 dBc/Hz (ff), against the stretch row's -108 (run A). In class C
 the pair conducts only near the swing's peaks, so the pair's share is over-counted, and flicker
