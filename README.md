@@ -23,7 +23,7 @@ the datasheet, `doc/datasheet.md`.
  IREF (300 uA out) ─┐
  EN, VB1:0 ────────►│ vco_bias ├─ REP (replica drain = tail gates) ─┐
                     │ PMOS mirror, rppd ladder on an lv NMOS diode  │
-                    │ VBIAS (4 taps, 50 mV) · VVAR · NB (CML tails) │
+                    │ VBIAS (4 taps ~50 mV) · VVAR · NB (CML tails) │
                     └─────┬──────────────┬──────────────────────────┤
                           │VBIAS         │VVAR                      │
   vct_ref ─ VREF ─► tank_reg (VDD → VCT) ─ coil (2 nH, Q 12, centre tap) ─ TP/TN
@@ -65,7 +65,7 @@ ff = ff_1p26V_m40C.
 | amplitude settled after EN (at most 100 ns at ss-40) | extracted | 43.5 | 53.5 | 42 | 38 | met |
 | bias settled after EN (at most 100 ns) | extracted | 43.25 | 38 | 42.75 | 38.5 | met |
 | replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0 | 0 | 0.19 | 0 | met |
-| supply pushing (within +-60 MHz/V) | extracted | -22.3 | -46.7 | -17.9 | -15.4 | met |
+| supply pushing, two supplies 60 mV apart (within +-60 MHz/V) | extracted | -22.3 | -46.7 | -17.9 | -15.4 | met |
 | power (at most 18 mW at tt) | extracted | 9.79 | 8.53 | 8.78 | 11.02 | met (row at tt) |
 | model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.192 | 0.185 | 0.190 | 0.195 | met |
 | phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -115.7 | -114.5 | -116.8 | -117.0 | estimate |
@@ -73,6 +73,10 @@ ff = ff_1p26V_m40C.
 | logic outputs unknown after reset (0) | logic | 0 | | | | met |
 | logic setup / hold slack, 5 % derate (at least 0 ns) | layout | 0.574 / 0.062 | | | | met |
 | logic routing violations (0) | layout | 0 | | | | met |
+
+The pushing row is the slope between two supplies 60 mV apart: 1.17 and 1.23 V at tt, 1.14 and
+1.20 V at the two 1.14 V corners, and 1.20 and 1.26 V at ff. At ss85 the slope steepens toward
+1.14 V.
 
 The project's own rows:
 

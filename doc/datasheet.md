@@ -19,10 +19,11 @@ every terminal pair of every lv device inside the kit's 1.6 V rating where the c
 highest, and keeps the swing where it is shortest.
 
 A 4-bit binary-weighted MIM bank on sg13_lv switches steps the band by about 50 MHz, and an
-AC-coupled MOS varactor tunes it with about 150 to 200 MHz/V (section 4.3). After enable, a SystemVerilog state
-machine counts the LO divided by 16 against a 50 MHz reference and sets the band by binary search,
-so that the LO lies within 100 MHz of 4.90 GHz at 0.6 V of tuning at every corner, then raises
-DONE. A CML buffer drives the LO output.
+AC-coupled MOS varactor tunes it with an average of about 150 to 200 MHz/V over 0.2 to 1.0 V,
+steeper near 0.6 V (section 4.3). After enable, a SystemVerilog state machine counts the LO
+divided by 16 against a 50 MHz reference and sets the band by binary search, so that the LO lies
+within 100 MHz of 4.90 GHz at 0.6 V of tuning at every corner, then raises DONE. A CML buffer
+drives the LO output.
 
 Main figures (typical corner, extracted core, the clean-clone sign-off run of section 14):
 
@@ -32,7 +33,7 @@ Main figures (typical corner, extracted core, the clean-clone sign-off run of se
 | core current | 3.05 mA, within 1.8 % over the four gate-bias settings |
 | centre tap VCT | 0.88 V (0.80 V at -40 C, 0.95 V at 85 C) |
 | largest terminal-pair voltage of any listed lv device | 1.52 V (rating 1.6 V) |
-| tuning gain at the calibrated code | 170 MHz/V (the model's) |
+| average tuning gain over 0.2-1.0 V at the calibrated code | 170 MHz/V (the model's) |
 | power from VDD, whole IP | 9.79 mW |
 | phase noise at 1 MHz (Leeson estimate) | -115.7 dBc/Hz |
 | supply | 1.14 to 1.26 V, -40 to 85 C |
@@ -43,7 +44,7 @@ Main figures (typical corner, extracted core, the clean-clone sign-off run of se
  IREF (300 uA out) ─┐
  EN, VB1:0 ────────►│ vco_bias ├─ REP (replica drain = tail gates) ─┐
                     │ PMOS mirror, rppd ladder on an lv NMOS diode  │
-                    │ VBIAS (4 taps, 50 mV) · VVAR · NB (CML tails) │
+                    │ VBIAS (4 taps ~50 mV) · VVAR · NB (CML tails) │
                     └─────┬──────────────┬──────────────────────────┤
                           │VBIAS         │VVAR                      │
   vct_ref ─ VREF ─► tank_reg (VDD → VCT) ─ coil (2 nH, Q 12, centre tap) ─ TP/TN
@@ -72,7 +73,7 @@ The IP's pins are listed below. Every CMOS input is a static level or a clock fr
 |---|---|---|---|
 | VDD, VSS | supply | 1.14-1.26 V | shared with the CPU's logic |
 | EN | in | CMOS | high runs: the IP starts, searches its band and raises DONE. Low turns every bias off and resets the logic. **EN must be low while VDD rises**, because the logic has no power-on reset of its own |
-| VB1, VB0 | in | CMOS, static | class-C gate bias lowered by 50 mV x code (00 = nominal) |
+| VB1, VB0 | in | CMOS, static | class-C gate bias lowered by about 50 mV x code at typical (00 = nominal); the step follows the rppd ladder over the corners |
 | OVR, BIN3:0 | in | CMOS, static | OVR high: the band code is BIN and only the final count runs. Both are registered once, at the first REFCLK edge after EN's reset is released |
 | REFCLK | in | CMOS 50 MHz | counting time base |
 | IREF | in | 300 uA | sunk by the user out of this pin; a PMOS diode inside sits one V_GS below VDD |
@@ -123,10 +124,12 @@ Once DONE is high, the synthesizer closes its loop on VTUNE. The table below giv
 corner, the code that the search chooses, the LO frequency at VTUNE 0.6 V, the tuning range of
 that code over 0.2 to 1.0 V and the VTUNE at which the LO sits at 4.90 GHz, from the behavioural
 model fitted at each corner (model/fit_record.json, `make fit-record`). The record was made on the
-circuit before the regulated tap and was not re-made; the model bench of section 14 gives 170,
-195, 190 and 148 MHz/V at the four locked corners on the present circuit.
+circuit before the regulated tap and was not re-made; on the present circuit the model bench of
+section 14 gives an average tuning gain over 0.2-1.0 V of 170, 195, 190 and 148 MHz/V at the four
+locked corners. The gain is steepest near 0.6 V, where the varactor's capacitance changes
+fastest, so the small-signal K_VCO at lock is well above this average.
 
-| corner | code | f at 0.6 V (GHz) | range over 0.2-1.0 V (GHz) | VTUNE at 4.90 GHz (V) | K_VCO at 0.6 V (MHz/V) |
+| corner | code | f at 0.6 V (GHz) | range over 0.2-1.0 V (GHz) | VTUNE at 4.90 GHz (V) | average K_VCO over 0.2-1.0 V (MHz/V) |
 |---|---|---|---|---|---|
 | tt_1p20V_27C | 0110 | 4.930 | 4.852-4.995 | 0.44 | 180 |
 | ss_1p14V_85C | 0011 | 4.923 | 4.832-4.990 | 0.49 | 200 |
@@ -164,7 +167,7 @@ ff = ff_1p26V_m40C.
 | amplitude settled after EN (at most 100 ns at ss-40) | extracted | 43.5 | 53.5 | 42 | 38 | met |
 | bias settled after EN (at most 100 ns) | extracted | 43.25 | 38 | 42.75 | 38.5 | met |
 | replica-loop overshoot, +10 % IREF step (at most 20 %) | extracted | 0 | 0 | 0.19 | 0 | met |
-| supply pushing (within +-60 MHz/V) | extracted | -22.3 | -46.7 | -17.9 | -15.4 | met |
+| supply pushing, two supplies 60 mV apart (within +-60 MHz/V) | extracted | -22.3 | -46.7 | -17.9 | -15.4 | met |
 | power (at most 18 mW at tt) | extracted | 9.79 | 8.53 | 8.78 | 11.02 | met (row at tt) |
 | model against transistors, worst of 16 codes (at most 0.5 %) | model | 0.192 | 0.185 | 0.190 | 0.195 | met |
 | phase noise at 1 MHz (stretch, -108 dBc/Hz) | estimate | -115.7 | -114.5 | -116.8 | -117.0 | estimate |
@@ -172,6 +175,10 @@ ff = ff_1p26V_m40C.
 | logic outputs unknown after reset (0) | logic | 0 | | | | met |
 | logic setup / hold slack, 5 % derate (at least 0 ns) | layout | 0.574 / 0.062 | | | | met |
 | logic routing violations (0) | layout | 0 | | | | met |
+
+The pushing row is the slope between two supplies 60 mV apart: 1.17 and 1.23 V at tt, 1.14 and
+1.20 V at the two 1.14 V corners, and 1.20 and 1.26 V at ff. At ss85 the slope steepens toward
+1.14 V.
 
 The project's own rows are listed next: the device voltages of section 7, the replica loop's
 ringing and phase margin, and the prescaler.
@@ -376,7 +383,7 @@ that are not met; each is also in signoff/pending.
 | VCT droop at the tail's turn-on (2 %) | 1.2-4.4 % | ~0.6-1 nF or a faster pass gate needed |
 | VREF settling (20 ns) | 16.8-25.4 ns (run of record) | the tail's release follows VCT all the same (row tail_after_vct) |
 | regulator and reference quiescent current (0.3 mA) | 0.33-0.39 mA | budget only; power 9.66 mW at tt against 11 mW |
-| tuning gain (150 MHz/V) | 147.7 MHz/V at ff (the model's) | budget only |
+| tuning gain (150 MHz/V) | 147.7 MHz/V at ff, the model's average over 0.2-1.0 V | budget only |
 | class-C regime (saturated at typical and 85 C) | voltage-limited at every corner | out of reach with 3.0 mA on the 2 nH coil inside 1.6 V (section 7.1) |
 | phase margins of `vct_ref`'s two amplifier loops | not built | listed in signoff/pending |
 | model error at the calibrated code (budget 0.1 %) | 0.168 % at ss-40, 0.109 % at ff (run A) | the limit of 0.5 % is met; budget only |
