@@ -371,7 +371,7 @@ channel mode and the datasheet for the radio) and are not built here.
      - Budget
      - *later*; this work records its own cost (section 3)
      - CPU ledger
-     - Not met: 84 min wall and 504 CPU-min in the run of record (section 4)
+     - Not met: 84 min wall and 504 CPU-min in the run of record, 109 min and 647 CPU-min in the run of 23f0a54 (section 4)
 
 2.5 Review of Revision 3 (one reader, by reading)
 -------------------------------------------------
@@ -663,8 +663,21 @@ cold crossings). ``vco`` spec rows: 32 of 39 items passed; failed the same ``vbi
 left saturation at 1.14 V, 85 C; -46.7 MHz/V with the mirror units four times wider, commit
 f63e1fe), the 1 MHz rejection in the tank at ss85 (29.3 dB, pending), and the four device-voltage
 pending rows, which were met and so had to leave signoff/pending. Its fault runs were stopped
-before they ended. The clean-clone run of the final code
-follows.
+before they ended.
+
+``.ci/run`` on a clean clone of commit f63e1fe (8 cores, empty HOME, the shared folder beside it),
+the sign-off run of record: exit 0, 84 min wall (5048 s), 504 CPU-min. ``signoff/crossings.toml``
+SIGNOFF PASS (10 of 10 rows), ``signoff/vco_core.toml`` SIGNOFF PASS (DRC 0, LVS match, the layout
+fault caught), ``signoff/vco.toml`` SIGNOFF OPEN with 34 of 35 items, the one failure
+``reg_psr_1m`` (29.4 dB at ss85, in signoff/pending), and its three faults caught. Every figure it
+printed is in runs/signoff_figures*.txt.
+
+The same on a clean clone of commit 23f0a54, whose changes since f63e1fe are documents, records,
+one comment in ``spice/vct_ref.spice``, one ``about`` text in ``signoff/crossings.toml`` and the
+map's record script and study configuration: exit 0, 109 min wall, 647 CPU-min (user and system
+time), the same three verdicts and the three faults caught. Every figure that the three
+configurations printed equals the run of record's to the printed digit, except CPU and wall
+times. The wall time is 11 min inside the 120 min at which CI stops.
 
 Recorded runs outside CI: the full search on the repaired logic (``make search``,
 runs/search_tt_1p20V_27C.txt: code 0111, count 196, DONE 3.26 us after EN, 83 CPU-min on a

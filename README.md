@@ -107,8 +107,9 @@ exit 0, 84 min wall and 504 CPU-min, over the 45 min and 260 CPU-min aimed at (t
 CPU ledger: every bench at `vco_tank` level costs about twice as much with the reference and the
 regulator). `signoff/crossings.toml` and `signoff/vco_core.toml` ended SIGNOFF PASS,
 `signoff/vco.toml` SIGNOFF OPEN with only the 1 MHz rejection row failing (in signoff/pending),
-all three planted faults caught. Every figure it printed is in runs/signoff_figures*.txt. The
-full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was recorded
+all three planted faults caught. Every figure it printed is in runs/signoff_figures*.txt. A
+later clean-clone run of commit 23f0a54 printed the same figures and verdicts in 109 min wall and
+647 CPU-min, 11 min inside the 120 min at which CI stops. The full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was recorded
 on the circuit before the regulated tap: it raised DONE 3.26 us after EN on code 0111
 (4.887 GHz).
 
