@@ -677,7 +677,9 @@ one comment in ``spice/vct_ref.spice``, one ``about`` text in ``signoff/crossing
 map's record script and study configuration: exit 0, 109 min wall, 647 CPU-min (user and system
 time), the same three verdicts and the three faults caught. Every figure that the three
 configurations printed equals the run of record's to the printed digit, except CPU and wall
-times. The wall time is 11 min inside the 120 min at which CI stops.
+times. That wall time holds on 8 cores only. On a machine with 2 cores the 647 CPU-min need over
+five hours, and CI stops at 120 min, so CI fails there. The budget is 200 CPU-min with no run over
+45 CPU-min. ``top`` took 2567-3089 CPU-s a corner and ``model`` 1172-1219 (this run's figures).
 
 Recorded runs outside CI: the full search on the repaired logic (``make search``,
 runs/search_tt_1p20V_27C.txt: code 0111, count 196, DONE 3.26 us after EN, 83 CPU-min on a

@@ -103,14 +103,23 @@ At the four crossings (`signoff/crossings.toml`) every row is met: largest termi
 0.987-1.121 V, and the tail 6.0-22.3 ns after VCT (runs/signoff_figures_crossings.txt).
 
 The sign-off run of record is `.ci/run` on a clean clone of commit f63e1fe (empty HOME, 8 cores):
-exit 0, 84 min wall and 504 CPU-min, over the 45 min and 260 CPU-min aimed at (the review record's
-CPU ledger: every bench at `vco_tank` level costs about twice as much with the reference and the
-regulator). `signoff/crossings.toml` and `signoff/vco_core.toml` ended SIGNOFF PASS,
-`signoff/vco.toml` SIGNOFF OPEN with only the 1 MHz rejection row failing (in signoff/pending),
-all three planted faults caught. Every figure it printed is in runs/signoff_figures*.txt. A
-later clean-clone run of commit 23f0a54 printed the same figures and verdicts in 109 min wall and
-647 CPU-min, 11 min inside the 120 min at which CI stops. The full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was recorded
-on the circuit before the regulated tap: it raised DONE 3.26 us after EN on code 0111
+exit 0, 84 min wall and 504 CPU-min. `signoff/crossings.toml` and `signoff/vco_core.toml` ended
+SIGNOFF PASS, `signoff/vco.toml` SIGNOFF OPEN with only the 1 MHz rejection row failing (in
+signoff/pending), all three planted faults caught. Every figure it printed is in
+runs/signoff_figures*.txt. A later clean-clone run of commit 23f0a54 printed the same figures and
+verdicts in 109 min wall and 647 CPU-min, on 8 cores.
+
+CI does not fit its budget. CI stops at 120 min and may get only two cores, so the whole of
+`.ci/run` must stay at or under 200 CPU-min, with no single run over 45 CPU-min. At 504-647
+CPU-min a two-core machine needs over four hours, so there CI stops before the sign-off ends and
+fails. It has passed on 8 cores only. The cost is mostly `top` (2567-3089 CPU-s a corner in the
+run of 23f0a54, so its ss_1p14V_m40C run alone is over 45 CPU-min) and `model` (1172-1219 CPU-s a
+corner), which the planted fault on the fixed capacitor runs again at every corner. Every bench
+at `vco_tank` level costs about twice as much since the reference and the regulator were added
+(the review record's CPU ledger). The item stays open in signoff/pending (`budget_ci_time`).
+
+The full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was
+recorded on the circuit before the regulated tap: it raised DONE 3.26 us after EN on code 0111
 (4.887 GHz).
 
 ## Setting up and running
