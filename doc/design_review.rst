@@ -371,7 +371,7 @@ channel mode and the datasheet for the radio) and are not built here.
      - Budget
      - *later*; this work records its own cost (section 3)
      - CPU ledger
-     - Not met: 84 min wall and 504 CPU-min in the run of record, 109 min and 647 CPU-min in the run of 23f0a54 (section 4)
+     - Not met: 84 min wall and 504 CPU-min in the run of record, 109 min and 647 CPU-min in the run of 23f0a54, 127 min and 800 CPU-min in the run of 83edea0 (section 4)
 
 2.5 Review of Revision 3 (one reader, by reading)
 -------------------------------------------------
@@ -680,6 +680,12 @@ configurations printed equals the run of record's to the printed digit, except C
 times. That wall time holds on 8 cores only. On a machine with 2 cores the 647 CPU-min need over
 five hours, and CI stops at 120 min, so CI fails there. The budget is 200 CPU-min with no run over
 45 CPU-min. ``top`` took 2567-3089 CPU-s a corner and ``model`` 1172-1219 (this run's figures).
+
+The same on a clean clone of commit 83edea0, whose changes since 23f0a54 are documents and pending
+text: exit 0, 127 min wall, 800 CPU-min, the same three verdicts and the three faults caught, and
+every printed figure the same as the run of record's except CPU and wall times. ``top`` took
+3159-3964 CPU-s a corner and ``model`` 1448-1528. The run was not stopped, but at 127 min it is
+past the 120 min at which CI stops, on 8 cores.
 
 Recorded runs outside CI: the full search on the repaired logic (``make search``,
 runs/search_tt_1p20V_27C.txt: code 0111, count 196, DONE 3.26 us after EN, 83 CPU-min on a

@@ -106,16 +106,18 @@ The sign-off run of record is `.ci/run` on a clean clone of commit f63e1fe (empt
 exit 0, 84 min wall and 504 CPU-min. `signoff/crossings.toml` and `signoff/vco_core.toml` ended
 SIGNOFF PASS, `signoff/vco.toml` SIGNOFF OPEN with only the 1 MHz rejection row failing (in
 signoff/pending), all three planted faults caught. Every figure it printed is in
-runs/signoff_figures*.txt. A later clean-clone run of commit 23f0a54 printed the same figures and
-verdicts in 109 min wall and 647 CPU-min, on 8 cores.
+runs/signoff_figures*.txt. Later clean-clone runs printed the same figures and verdicts: commit
+23f0a54 in 109 min wall and 647 CPU-min, and commit 83edea0 in 127 min wall and 800 CPU-min, both
+on 8 cores. The CPU time of the same figures grew from run to run on this machine, for a cause
+not measured.
 
 CI does not fit its budget. CI stops at 120 min and may get only two cores, so the whole of
-`.ci/run` must stay at or under 200 CPU-min, with no single run over 45 CPU-min. At 504-647
+`.ci/run` must stay at or under 200 CPU-min, with no single run over 45 CPU-min. At 504-800
 CPU-min a two-core machine needs over four hours, so there CI stops before the sign-off ends and
-fails. It has passed on 8 cores only. The cost is mostly `top` (2567-3089 CPU-s a corner in the
-run of 23f0a54, so its ss_1p14V_m40C run alone is over 45 CPU-min) and `model` (1172-1219 CPU-s a
-corner), which the planted fault on the fixed capacitor runs again at every corner. Every bench
-at `vco_tank` level costs about twice as much since the reference and the regulator were added
+fails. Even on 8 cores the run of 83edea0 took 127 min, past the stop. The cost is mostly `top`
+(3159-3964 CPU-s a corner in the run of 83edea0, so each corner's run alone is over 45 CPU-min)
+and `model` (1448-1528 CPU-s a corner), which the planted fault on the fixed capacitor runs again
+at every corner. Every bench at `vco_tank` level costs about twice as much since the reference and the regulator were added
 (the review record's CPU ledger). The item stays open in signoff/pending (`budget_ci_time`).
 
 The full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was

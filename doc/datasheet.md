@@ -387,7 +387,7 @@ that are not met; each is also in signoff/pending.
 | class-C regime (saturated at typical and 85 C) | voltage-limited at every corner | out of reach with 3.0 mA on the 2 nH coil inside 1.6 V (section 7.1) |
 | phase margins of `vct_ref`'s two amplifier loops | not built | listed in signoff/pending |
 | model error at the calibrated code (budget 0.1 %) | 0.168 % at ss-40, 0.109 % at ff (run A) | the limit of 0.5 % is met; budget only |
-| CPU time (200 CPU-min, no run over 45 CPU-min) | 504-647 CPU-min, `top` about 51 CPU-min at ss-40 (the run of record and the run of 23f0a54, review record section 4) | every bench at `vco_tank` level costs about twice as much with the reference and the regulator; on a 2-core machine CI stops at 120 min before the sign-off ends |
+| CPU time (200 CPU-min, no run over 45 CPU-min) | 504-800 CPU-min and 84-127 min wall on 8 cores, `top` 53-66 CPU-min a corner in the run of 83edea0 (the run of record and the runs of 23f0a54 and 83edea0, review record section 4) | every bench at `vco_tank` level costs about twice as much with the reference and the regulator; on a 2-core machine CI stops at 120 min before the sign-off ends, and one run on 8 cores took 127 min |
 
 ## 14. Runs behind these figures
 
