@@ -117,8 +117,8 @@ CPU-min a two-core machine needs over four hours, so there CI stops before the s
 fails. Even on 8 cores the run of 83edea0 took 127 min, past the stop. The cost is mostly `top`
 (3159-3964 CPU-s a corner in the run of 83edea0, so each corner's run alone is over 45 CPU-min)
 and `model` (1448-1528 CPU-s a corner), which the planted fault on the fixed capacitor runs again
-at every corner. Every bench at `vco_tank` level costs about twice as much since the reference and the regulator were added
-(the review record's CPU ledger). The item stays open in signoff/pending (`budget_ci_time`).
+at every corner. Every bench at `vco_tank` level costs about twice as much since the reference
+and the regulator were added (the review record's CPU ledger). The item stays open in signoff/pending (`budget_ci_time`).
 
 The full search on transistors at typical (`make search`, runs/search_tt_1p20V_27C.txt) was
 recorded on the circuit before the regulated tap: it raised DONE 3.26 us after EN on code 0111
